@@ -1,0 +1,1 @@
+# Delta-sigma modulator measurement package
