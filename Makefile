@@ -6,7 +6,7 @@ CELLS := dynamp int1 int2 bias sumnet comparator clkgen
 SOURCES := $(CELLS:%=cells/%.cir)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all schematics netlists test signoff tt clean
+.PHONY: all setup schematics stimulus regenerated netlists test signoff tt clean
 
 all: netlists
 
@@ -14,8 +14,19 @@ all: netlists
 schematics: $(SOURCES)
 	python3 tools/spice2sch.py xschem $(SOURCES)
 
-# Netlist every cell from its schematic
-netlists: $(NETLISTS) build/netlist/cells.spice
+# Netlist every cell from its schematic, and rebuild the generated sources for comparison
+netlists: $(NETLISTS) build/netlist/cells.spice regenerated
+
+regenerated:
+	@mkdir -p build/xschem build/stimulus
+	python3 tools/spice2sch.py build/xschem $(SOURCES)
+	python3 tools/step_stimulus.py int1 build/stimulus/int1_stimulus.inc
+	python3 tools/step_stimulus.py int2 build/stimulus/int2_stimulus.inc
+
+# Regenerate the step-bench stimulus
+stimulus:
+	python3 tools/step_stimulus.py int1 benches/int1_stimulus.inc
+	python3 tools/step_stimulus.py int2 benches/int2_stimulus.inc
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -27,11 +38,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/netlist/cells.spice: $(NETLISTS) tools/merge_netlists.py
 	python3 tools/merge_netlists.py $@ $(NETLISTS)
 
-test:
+# Python packages for the measurement code and its tests
+setup:
+	python3 -m pip install --quiet -r requirements.txt || python3 -m pip install --quiet --break-system-packages -r requirements.txt
+
+test: setup
 	python3 -m pytest -v tests
 
 # Whole modulator at the typical corner
-tt: netlists
+tt: setup netlists
 	signoff sim signoff/modulator.toml dc --corner tt
 
 signoff: netlists

@@ -252,24 +252,28 @@ echo "cpu_s = $&cpu_s"
 * Measured results, xschem netlist, twelve cycles
 * figure                      tt   ss_cold    ff_hot
 * hold_cycles                  2         2         2
-* p1_ns                   158.85    157.75    159.43
-* p2_ns                   158.87    157.93    159.44
-* gap12_ns                  3.85      4.86      3.29
-* gap21_ns                  3.95      4.98      3.36
-* gap_d_ns                  2.95      4.02      2.38
+* por_release_us            1.72      1.86      1.70
+* p1_ns                   158.84    157.75    159.44
+* p2_ns                   158.87    157.91    159.42
+* gap12_ns                  3.85      4.88      3.31
+* gap21_ns                  3.96      4.99      3.36
+* gap_d_ns                  2.94      4.04      2.38
 * p1d_lag_ns                2.31      2.53      2.17
 * p2d_lag_ns                2.37      2.59      2.20
-* r1a_ns                   10.10     10.89      9.54
-* r1_ns                    24.88     26.46     23.68
-* r2_ns                    19.38     20.43     18.49
-* e1_ns                   132.49    129.30    134.58
-* e2_ns                   138.31    135.82    139.97
+* r1a_ns                   10.09     10.89      9.54
+* r1_ns                    24.83     26.45     23.69
+* r2_ns                    19.36     20.48     18.52
+* e1_ns                   132.53    129.27    134.54
+* e2_ns                   138.25    135.76    139.96
 * e1_after_rst1b_ns         0.39      0.68      0.28
-* e2_after_rst2b_ns         0.24      0.43      0.17
-* e1_lead_ns                1.32      1.83      1.04
-* e2_lead_ns                1.38      1.78      1.13
+* e2_after_rst2b_ns         0.28      0.44      0.17
+* e1_lead_ns                1.34      1.85      1.04
+* e2_lead_ns                1.40      1.80      1.14
 * t1_after_r1a_ns           1.22      1.38      1.10
 * edge_max_ns               1.23      1.82      0.89
-* power_uw                 12.91      9.98     17.45
-* cpu_s                     86.8      84.5      96.8
+* power_uw                 12.93     10.00     17.46
+* cpu_s                    114.6     112.7     130.4
+
+* The two-cycle hold holds at these three corners only. Mixed corners (for example tt with
+* wcs passives, or tt at 1.08 V) move the power-on release between 1.1 and 2.2 us.
 .end

@@ -1,10 +1,5 @@
 * Comparator driven by the summing network
 
-* load the cell netlists written by xschem into the run folder
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include sumnet.spice
-.include comparator.spice
-
 * set the clock timing
 * R1A is keyed to the supply because the clock generator stretches it to 22 ns at ss_cold, the only corner at 1.08 V.
 .param tper=325.52n start=5n vcm=0.6
@@ -37,17 +32,83 @@ VT1B T1BS 0 pulse({vdd} 0 {t1_delay} 1n 1n {t1_width} {tper})
 RT1B T1BS T1B 100
 
 * step the input and both integrator outputs once per cycle
-VINP INPS 0 pwl(0 {vdd/2+0.2} 329.02n {vdd/2+0.2} 330.02n {vdd/2-0.2} 654.54n {vdd/2-0.2} 655.54n {vdd/2} 1956.62n {vdd/2} 1957.62n {vdd/2+0.2} 2282.14n {vdd/2+0.2} 2283.14n {vdd/2-0.2} 2607.66n {vdd/2-0.2} 2608.66n {vdd/2-0.25} 2933.18n {vdd/2-0.25} 2934.18n {vdd/2+0.25} 3258.70n {vdd/2+0.25} 3259.70n {vdd/2+0.0184} 3584.22n {vdd/2+0.0184} 3585.22n {vdd/2} 3909.74n {vdd/2} 3910.74n {vdd/2+0.25} 4235.26n {vdd/2+0.25} 4236.26n {vdd/2-0.25})
+VINP INPS 0 pwl(
++ 0 {vdd/2+0.2}
++ 329.02n {vdd/2+0.2} 330.02n {vdd/2-0.2}
++ 654.54n {vdd/2-0.2} 655.54n {vdd/2}
++ 1956.62n {vdd/2} 1957.62n {vdd/2+0.2}
++ 2282.14n {vdd/2+0.2} 2283.14n {vdd/2-0.2}
++ 2607.66n {vdd/2-0.2} 2608.66n {vdd/2-0.25}
++ 2933.18n {vdd/2-0.25} 2934.18n {vdd/2+0.25}
++ 3258.70n {vdd/2+0.25} 3259.70n {vdd/2+0.0184}
++ 3584.22n {vdd/2+0.0184} 3585.22n {vdd/2}
++ 3909.74n {vdd/2} 3910.74n {vdd/2+0.25}
++ 4235.26n {vdd/2+0.25} 4236.26n {vdd/2-0.25})
 RINP INPS INP 1k
-VINN INNS 0 pwl(0 {vdd/2-0.2} 329.02n {vdd/2-0.2} 330.02n {vdd/2+0.2} 654.54n {vdd/2+0.2} 655.54n {vdd/2} 1956.62n {vdd/2} 1957.62n {vdd/2-0.2} 2282.14n {vdd/2-0.2} 2283.14n {vdd/2+0.2} 2607.66n {vdd/2+0.2} 2608.66n {vdd/2+0.25} 2933.18n {vdd/2+0.25} 2934.18n {vdd/2-0.25} 3258.70n {vdd/2-0.25} 3259.70n {vdd/2-0.0184} 3584.22n {vdd/2-0.0184} 3585.22n {vdd/2} 3909.74n {vdd/2} 3910.74n {vdd/2-0.25} 4235.26n {vdd/2-0.25} 4236.26n {vdd/2+0.25})
+VINN INNS 0 pwl(
++ 0 {vdd/2-0.2}
++ 329.02n {vdd/2-0.2} 330.02n {vdd/2+0.2}
++ 654.54n {vdd/2+0.2} 655.54n {vdd/2}
++ 1956.62n {vdd/2} 1957.62n {vdd/2-0.2}
++ 2282.14n {vdd/2-0.2} 2283.14n {vdd/2+0.2}
++ 2607.66n {vdd/2+0.2} 2608.66n {vdd/2+0.25}
++ 2933.18n {vdd/2+0.25} 2934.18n {vdd/2-0.25}
++ 3258.70n {vdd/2-0.25} 3259.70n {vdd/2-0.0184}
++ 3584.22n {vdd/2-0.0184} 3585.22n {vdd/2}
++ 3909.74n {vdd/2} 3910.74n {vdd/2-0.25}
++ 4235.26n {vdd/2-0.25} 4236.26n {vdd/2+0.25})
 RINN INNS INN 1k
-VX1P X1PS 0 pwl(0 {vdd-0.06} 654.54n {vdd-0.06} 655.54n {vdd-0.06+0.05} 980.06n {vdd-0.06+0.05} 981.06n {vdd-0.06-0.05} 1305.58n {vdd-0.06-0.05} 1306.58n {vdd-0.06} 1956.62n {vdd-0.06} 1957.62n {vdd-0.06-0.05} 2282.14n {vdd-0.06-0.05} 2283.14n {vdd-0.06+0.05} 2607.66n {vdd-0.06+0.05} 2608.66n {vdd-0.06+0.06} 2933.18n {vdd-0.06+0.06} 2934.18n {vdd-0.06-0.06} 3258.70n {vdd-0.06-0.06} 3259.70n {vdd-0.06} 3909.74n {vdd-0.06} 3910.74n {vdd-0.06+0.06} 4235.26n {vdd-0.06+0.06} 4236.26n {vdd-0.06-0.06})
+VX1P X1PS 0 pwl(
++ 0 {vdd-0.06}
++ 654.54n {vdd-0.06} 655.54n {vdd-0.06+0.05}
++ 980.06n {vdd-0.06+0.05} 981.06n {vdd-0.06-0.05}
++ 1305.58n {vdd-0.06-0.05} 1306.58n {vdd-0.06}
++ 1956.62n {vdd-0.06} 1957.62n {vdd-0.06-0.05}
++ 2282.14n {vdd-0.06-0.05} 2283.14n {vdd-0.06+0.05}
++ 2607.66n {vdd-0.06+0.05} 2608.66n {vdd-0.06+0.06}
++ 2933.18n {vdd-0.06+0.06} 2934.18n {vdd-0.06-0.06}
++ 3258.70n {vdd-0.06-0.06} 3259.70n {vdd-0.06}
++ 3909.74n {vdd-0.06} 3910.74n {vdd-0.06+0.06}
++ 4235.26n {vdd-0.06+0.06} 4236.26n {vdd-0.06-0.06})
 RX1P X1PS X1P 1k
-VX1N X1NS 0 pwl(0 {vdd-0.06} 654.54n {vdd-0.06} 655.54n {vdd-0.06-0.05} 980.06n {vdd-0.06-0.05} 981.06n {vdd-0.06+0.05} 1305.58n {vdd-0.06+0.05} 1306.58n {vdd-0.06} 1956.62n {vdd-0.06} 1957.62n {vdd-0.06+0.05} 2282.14n {vdd-0.06+0.05} 2283.14n {vdd-0.06-0.05} 2607.66n {vdd-0.06-0.05} 2608.66n {vdd-0.06-0.06} 2933.18n {vdd-0.06-0.06} 2934.18n {vdd-0.06+0.06} 3258.70n {vdd-0.06+0.06} 3259.70n {vdd-0.06} 3909.74n {vdd-0.06} 3910.74n {vdd-0.06-0.06} 4235.26n {vdd-0.06-0.06} 4236.26n {vdd-0.06+0.06})
+VX1N X1NS 0 pwl(
++ 0 {vdd-0.06}
++ 654.54n {vdd-0.06} 655.54n {vdd-0.06-0.05}
++ 980.06n {vdd-0.06-0.05} 981.06n {vdd-0.06+0.05}
++ 1305.58n {vdd-0.06+0.05} 1306.58n {vdd-0.06}
++ 1956.62n {vdd-0.06} 1957.62n {vdd-0.06+0.05}
++ 2282.14n {vdd-0.06+0.05} 2283.14n {vdd-0.06-0.05}
++ 2607.66n {vdd-0.06-0.05} 2608.66n {vdd-0.06-0.06}
++ 2933.18n {vdd-0.06-0.06} 2934.18n {vdd-0.06+0.06}
++ 3258.70n {vdd-0.06+0.06} 3259.70n {vdd-0.06}
++ 3909.74n {vdd-0.06} 3910.74n {vdd-0.06-0.06}
++ 4235.26n {vdd-0.06-0.06} 4236.26n {vdd-0.06+0.06})
 RX1N X1NS X1N 1k
-VX2P X2PS 0 pwl(0 {vdd-0.075} 1305.58n {vdd-0.075} 1306.58n {vdd-0.075+0.05} 1631.10n {vdd-0.075+0.05} 1632.10n {vdd-0.075-0.05} 1956.62n {vdd-0.075-0.05} 1957.62n {vdd-0.075+0.0212855} 2282.14n {vdd-0.075+0.0212855} 2283.14n {vdd-0.075-0.0212855} 2607.66n {vdd-0.075-0.0212855} 2608.66n {vdd-0.075-0.0223035} 2933.18n {vdd-0.075-0.0223035} 2934.18n {vdd-0.075+0.0223035} 3258.70n {vdd-0.075+0.0223035} 3259.70n {vdd-0.075} 3584.22n {vdd-0.075} 3585.22n {vdd-0.075-0.001643} 3909.74n {vdd-0.075-0.001643} 3910.74n {vdd-0.075+0.075} 4235.26n {vdd-0.075+0.075} 4236.26n {vdd-0.075-0.075})
+VX2P X2PS 0 pwl(
++ 0 {vdd-0.075}
++ 1305.58n {vdd-0.075} 1306.58n {vdd-0.075+0.05}
++ 1631.10n {vdd-0.075+0.05} 1632.10n {vdd-0.075-0.05}
++ 1956.62n {vdd-0.075-0.05} 1957.62n {vdd-0.075+0.0212855}
++ 2282.14n {vdd-0.075+0.0212855} 2283.14n {vdd-0.075-0.0212855}
++ 2607.66n {vdd-0.075-0.0212855} 2608.66n {vdd-0.075-0.0223035}
++ 2933.18n {vdd-0.075-0.0223035} 2934.18n {vdd-0.075+0.0223035}
++ 3258.70n {vdd-0.075+0.0223035} 3259.70n {vdd-0.075}
++ 3584.22n {vdd-0.075} 3585.22n {vdd-0.075-0.001643}
++ 3909.74n {vdd-0.075-0.001643} 3910.74n {vdd-0.075+0.075}
++ 4235.26n {vdd-0.075+0.075} 4236.26n {vdd-0.075-0.075})
 RX2P X2PS X2P 1k
-VX2N X2NS 0 pwl(0 {vdd-0.075} 1305.58n {vdd-0.075} 1306.58n {vdd-0.075-0.05} 1631.10n {vdd-0.075-0.05} 1632.10n {vdd-0.075+0.05} 1956.62n {vdd-0.075+0.05} 1957.62n {vdd-0.075-0.0212855} 2282.14n {vdd-0.075-0.0212855} 2283.14n {vdd-0.075+0.0212855} 2607.66n {vdd-0.075+0.0212855} 2608.66n {vdd-0.075+0.0223035} 2933.18n {vdd-0.075+0.0223035} 2934.18n {vdd-0.075-0.0223035} 3258.70n {vdd-0.075-0.0223035} 3259.70n {vdd-0.075} 3584.22n {vdd-0.075} 3585.22n {vdd-0.075+0.001643} 3909.74n {vdd-0.075+0.001643} 3910.74n {vdd-0.075-0.075} 4235.26n {vdd-0.075-0.075} 4236.26n {vdd-0.075+0.075})
+VX2N X2NS 0 pwl(
++ 0 {vdd-0.075}
++ 1305.58n {vdd-0.075} 1306.58n {vdd-0.075-0.05}
++ 1631.10n {vdd-0.075-0.05} 1632.10n {vdd-0.075+0.05}
++ 1956.62n {vdd-0.075+0.05} 1957.62n {vdd-0.075-0.0212855}
++ 2282.14n {vdd-0.075-0.0212855} 2283.14n {vdd-0.075+0.0212855}
++ 2607.66n {vdd-0.075+0.0212855} 2608.66n {vdd-0.075+0.0223035}
++ 2933.18n {vdd-0.075+0.0223035} 2934.18n {vdd-0.075-0.0223035}
++ 3258.70n {vdd-0.075-0.0223035} 3259.70n {vdd-0.075}
++ 3584.22n {vdd-0.075} 3585.22n {vdd-0.075+0.001643}
++ 3909.74n {vdd-0.075+0.001643} 3910.74n {vdd-0.075-0.075}
++ 4235.26n {vdd-0.075-0.075} 4236.26n {vdd-0.075+0.075})
 RX2N X2NS X2N 1k
 
 * place the summing network and the comparator

@@ -15,6 +15,7 @@ XM2 late1_n slow1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak, limits crowbar cur
 XM3 late1_n slow1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; weak, limits crowbar current on the slow edge
 X4 phase1 late1_n VDD VSS sg13g2_inv_1
 X5 phase1_n phase1 VDD VSS sg13g2_inv_1
+XC3 phase1 VSS cap_cmim w=1.2u l=1.2u ; wire estimate, phase1 reaches the r2 timer
 X6 P1 phase1_n VDD VSS sg13g2_inv_1 ; 200 fF within 2 ns
 X7 P1B phase1 VDD VSS sg13g2_inv_1 ; 200 fF within 2 ns
 XR2 phase1 ramp1d rppd w=0.5u l=25u b=5 ; with XM4 delays P1D by about 2 ns
@@ -33,6 +34,7 @@ XM8 late2_n slow2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ; weak, limits crowbar cur
 XM9 late2_n slow2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; weak, limits crowbar current on the slow edge
 X12 phase2 late2_n VDD VSS sg13g2_inv_1
 X13 phase2_n phase2 VDD VSS sg13g2_inv_1
+XC4 phase2 VSS cap_cmim w=1.2u l=1.2u ; wire estimate, phase2 reaches the r1 timers
 X14 P2 phase2_n VDD VSS sg13g2_inv_1 ; 200 fF within 2 ns
 X15 P2B phase2 VDD VSS sg13g2_inv_1 ; 200 fF within 2 ns
 XR4 phase2 ramp2d rppd w=0.5u l=25u b=5 ; with XM10 delays P2D by about 2 ns
@@ -103,8 +105,8 @@ X43 enable2 enable2_n VDD VSS sg13g2_inv_1
 X44 E2B enable2 VDD VSS sg13g2_inv_1
 
 * detect power-on
-XR9 VDD por rppd w=0.5u l=50u b=43 ; with XC3 releases the count near 90 % of VDD on a 2 us ramp
-XC3 por VSS cap_cmim w=20.6u l=20.6u ; linear, so the release tracks the ramp
+XR9 VDD por rppd w=0.5u l=50u b=43 ; with XC5 releases the count near 90 % of VDD on a 2 us ramp
+XC5 por VSS cap_cmim w=20.6u l=20.6u ; linear, so the release tracks the ramp
 XM28 por_n por VSS VSS sg13_lv_nmos w=0.15u l=2u ; weak, puts the threshold near VDD less the PMOS threshold
 XM29 por_n por VDD VDD sg13_lv_pmos w=2u l=0.5u ; strong, so the release moves against the RC corner and stays within one cycle
 XM30 por HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; ties the detector to VDD once the hold ends, so it draws no tail current
@@ -116,4 +118,5 @@ X47 count1 count1_n count_clock VDD count_reset_n VDD VSS sg13g2_dfrbp_1
 X48 count2 count2_n count_clock count1 count_reset_n VDD VSS sg13g2_dfrbp_1
 X49 HOLD count2 VDD VSS sg13g2_inv_1
 X50 HOLDB HOLD VDD VSS sg13g2_inv_1
+XC6 HOLDB VSS cap_cmim w=1.2u l=1.2u ; wire estimate, HOLDB reaches both reset gates
 .ends

@@ -1,5 +1,5 @@
 * First integrator
-.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSRT VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B E1 E1B HOLD HOLDB VDD VSS
+.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSRT VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS
 
 * amplifier
 XA AP AN OUTP OUTN X E1 E1B RST1B VBN VBA VBX VDD VSS dynamp
@@ -94,21 +94,29 @@ X5 R1 RST1B VDD VSS sg13g2_inv_1
 XC5 OUTP SV cap_cmim w=5.8u l=5.8u ; 50 fF sense, small against the 3 pF output load
 XC6 OUTN SV cap_cmim w=5.8u l=5.8u
 XM26 SV R1 VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; sense node starts each transfer on VCMI
-XM27 SV P1 VH VSS sg13_lv_nmos w=0.5u l=0.13u ; outputs hold through p1
-XC7 VH VSS cap_cmim w=26u l=26u ; 1 pF, servo moves a tenth of the error each cycle
-XM28 VH HOLD VSRT VSS sg13_lv_nmos w=0.5u l=0.13u ; hold starts the servo at mid-range
+
+* servo decision in r2, while the outputs hold their end-of-enable level
+XCS SV VSRT R2 DS DSB DSO VDD VSS comparator
+
+* charge pump on the trim gate, one packet a cycle
+X6 DNB P1 DS VDD VSS sg13g2_nand2_1
+X7 DN DNB VDD VSS sg13g2_inv_1
+X8 UPB P1 DSB VDD VSS sg13g2_nand2_1
+XM27 Q DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drop below target empties the packet
+XM28 Q UPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; drop above target fills it
+XC7 Q VSS cap_cmim w=1.8u l=1.8u ; 5 fF packet, about 2 mV a cycle on the trim gate
+XM29 Q P2 VT VSS sg13_lv_nmos w=0.5u l=0.13u
+XC8 VT VSS cap_cmim w=36u l=36u ; 2 pF trim store, steps of about 0.5 uA in ISS
+XM30 VT HOLD VBN VSS sg13_lv_nmos w=0.5u l=0.13u ; hold starts the trim at one unit of the reference
 
 * speed-branch reference with its trim
-XM29 VDD VH ST VSS sg13_lv_nmos w=2u l=1u ; trim pair, drop above target steers current into the reference
-XM30 VBA VSRT ST VSS sg13_lv_nmos w=2u l=1u
-XM31 ST VBN VSS VSS sg13_lv_nmos w=1.6u l=1u ; 0.8 uA trim range
-XM32 VBA VBN VSS VSS sg13_lv_nmos w=1.3u l=1u ; 0.9 uA fixed at its 0.65 V drain, with half the trim sets ISS near 1 uA
+XM31 VBA VT VSS VSS sg13_lv_nmos w=2u l=1u ; one reference unit at VBN, about 1.3 uA at this drain voltage
 XM34 VBA VBA VDD VDD sg13_lv_pmos w=1u l=1u ; one tenth of a speed branch
-XC8 VDD VBA cap_cmim w=26u l=26u ; 1 pF keeps VBA recovering within 30 ns of each enable kick
+XC9 VDD VBA cap_cmim w=26u l=26u ; 1 pF keeps VBA recovering within 30 ns of each enable kick
 XC53 E1 VBA cap_cmim w=3.6u l=3.6u ; 20 fF cancels most of that kick
 
 * wire estimates
-XC9 AP VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
+XC54 AP VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
 XC50 AN VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
 XC51 OUTP VSS cap_cmim w=4.5u l=4.5u ; wire estimate 30 fF
 XC52 OUTN VSS cap_cmim w=4.5u l=4.5u ; wire estimate 30 fF

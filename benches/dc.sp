@@ -1,0 +1,46 @@
+* Whole modulator converting a DC input
+.include ../cells/dsm.spice
+
+.param period=325.52n
+.param vcm={vdd/2}
+
+* supply ramp, bench clock and bias
+vdd VDD 0 pwl(0 0 2u {vdd})
+vss VSS 0 0
+vclk CLKS 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+rclk CLKS CLK 100
+ibias VDD IBIAS 1u
+
+* reference and input through their source impedance
+vrefp REFPS 0 {vcm+vref/2}
+vrefn REFNS 0 {vcm-vref/2}
+rrefp REFPS VREFP 100
+rrefn REFNS VREFN 100
+vinp INPS 0 {vcm+dcin*vref/2}
+vinn INNS 0 {vcm-dcin*vref/2}
+rinp INPS INP 1k
+rinn INNS INN 1k
+cdout DOUT 0 100f
+
+XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
+
+.options rshunt=1e12
+
+.control
+set num_threads=1
+set wr_vecnames
+set numdgt=12
+save v(clk) v(dout) i(vdd) v(ibias) v(vdd)
+tran 1n 52.8u uic
+
+* supply power over cycles 40 to 160, IBIAS counted at its pin
+meas tran idd avg i(vdd) from=13.02u to=52.08u
+meas tran vbias avg v(ibias) from=13.02u to=52.08u
+let power_uw = 1e6*(-idd*v(vdd)[length(v(vdd))-1] + 1e-6*vbias)
+echo "power_uw = $&power_uw"
+
+wrdata dc.txt v(clk) v(dout)
+* print the CPU time of this run
+shell python3 -c "import os;p=os.getppid();c=open('/proc/%d/comm'%p).read().strip();q=p if c=='ngspice' else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%q).read().split();print(chr(10)+'cpu_s'+chr(32)+chr(61)+chr(32)+'%.1f'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
+.endc
+.end

@@ -1,0 +1,45 @@
+* Modulator start-up from an unpowered circuit
+.include ../cells/dsm.spice
+
+.param period=325.52n
+.param vcm={vdd/2}
+
+* supply ramp, bench clock and bias
+vdd VDD 0 pwl(0 0 2u {vdd})
+vss VSS 0 0
+vclk CLKS 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+rclk CLKS CLK 100
+ibias VDD IBIAS 1u
+
+* reference and a zero input through their source impedance
+vrefp REFPS 0 {vcm+vref/2}
+vrefn REFNS 0 {vcm-vref/2}
+rrefp REFPS VREFP 100
+rrefn REFNS VREFN 100
+vinp INPS 0 {vcm}
+vinn INNS 0 {vcm}
+rinp INPS INP 1k
+rinn INNS INN 1k
+cdout DOUT 0 100f
+
+XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
+
+.options rshunt=1e12
+
+.control
+set num_threads=1
+set wr_vecnames
+set numdgt=12
+save v(clk) v(vdd) v(xdsm.e1) v(xdsm.e2) v(xdsm.xb1) v(xdsm.xb2) v(xdsm.xint1.ap) v(xdsm.xint1.an) v(xdsm.xint1.xa.d1) v(xdsm.xint1.xa.cs)
+tran 1n 13.05u uic
+
+* input pair drain-source voltage at mid-enable of the last cycle
+let vds = v(xdsm.xint1.xa.d1) - v(xdsm.xint1.xa.cs)
+meas tran pair_vds_v find vds at=12.95u
+
+let cm_in1 = (v(xdsm.xint1.ap) + v(xdsm.xint1.an))/2
+wrdata startup.txt v(clk) v(vdd) v(xdsm.e1) v(xdsm.e2) v(xdsm.xb1) v(xdsm.xb2) cm_in1
+* print the CPU time of this run
+shell python3 -c "import os;p=os.getppid();c=open('/proc/%d/comm'%p).read().strip();q=p if c=='ngspice' else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%q).read().split();print(chr(10)+'cpu_s'+chr(32)+chr(61)+chr(32)+'%.1f'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"
+.endc
+.end

@@ -1,0 +1,42 @@
+* Second integrator
+.subckt int2 X1P X1N OUTP OUTN X VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B HOLD HOLDB VDD VSS
+
+* amplifier
+XA AP AN OUTP OUTN X E2 E2B RST2B VBN2 VBA2 VBX VDD VSS dynamp
+XC1 E2 VBA2 cap_cmim w=3.6u l=3.6u ; 20 fF cancels most of the branch-switch kick on VBA2
+
+* integrating capacitors
+XC10 AP OUTN cap_cmim w=25.8u l=25.8u ; CI2 2 pF as two 1 pF units, c2 = 1/2
+XC11 AP OUTN cap_cmim w=25.8u l=25.8u
+XC20 AN OUTP cap_cmim w=25.8u l=25.8u ; matched to the P side
+XC21 AN OUTP cap_cmim w=25.8u l=25.8u
+
+* sampling capacitors, first integrator output crossed so that x2 integrates +x1
+XC2 TP BP cap_cmim w=25.8u l=25.8u ; CS2 1.0 pF keeps its kT/C near 8 uV at the input
+XC3 TN BN cap_cmim w=25.8u l=25.8u ; matched to XC2
+
+* sampling in p2
+XM1 BP P2DB X1N VDD sg13_lv_pmos w=2u l=0.13u ; first integrator output sits near VDD
+XM2 BN P2DB X1P VDD sg13_lv_pmos w=2u l=0.13u
+XM3 TP P2 VCMI VSS sg13_lv_nmos w=2u l=0.13u
+XM4 TN P2 VCMI VSS sg13_lv_nmos w=2u l=0.13u
+
+* transfer in p1 with the bottom plates shorted
+XM5 TP P1 AP VSS sg13_lv_nmos w=2u l=0.13u
+XM6 TN P1 AN VSS sg13_lv_nmos w=2u l=0.13u
+XM7 BP P1DB BN VDD sg13_lv_pmos w=2u l=0.13u ; moves the differential charge and no common-mode charge
+
+* power-on hold of the inputs
+XM8 AP HOLD HC VSS sg13_lv_nmos w=2u l=0.13u
+XM9 AN HOLD HC VSS sg13_lv_nmos w=2u l=0.13u
+XM10 AP HOLDB HC VDD sg13_lv_pmos w=4u l=0.13u ; the supply ramp lifts the inputs through CI2
+XM11 AN HOLDB HC VDD sg13_lv_pmos w=4u l=0.13u
+XM12 HC HC HC2 VSS sg13_lv_nmos w=8u l=1u ng=4 ; local clamp, ends near VCMI after the ramp
+XM13 HC2 HC2 VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+
+* wire estimates
+XC30 AP VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
+XC31 AN VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
+XC32 OUTP VSS cap_cmim w=4.5u l=4.5u ; wire estimate 30 fF
+XC33 OUTN VSS cap_cmim w=4.5u l=4.5u ; wire estimate 30 fF
+.ends

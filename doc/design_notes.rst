@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry records a failure met while the schematic was brought up at tt, its cause and the fix
+now in the circuit. The figures come from schematic runs of the blocks named.
+
+Amplifier and first integrator
+------------------------------
+
+Tail current 50 % high
+   The 28 uA tail was first one 56 um device of eight fingers mirrored from a 2 um diode, and it
+   carried 43 uA. Narrow-width effects make a 2 um finger and a 7 um finger different devices.
+   Every mirror now repeats the finger of its reference (the tail is 28 fingers of 2 um).
+
+Speed branches at five times instead of ten
+   A branch of five 2 um fingers against a 2 um reference gave 6.5 uA. The branch is now ten
+   fingers of the 1 um reference.
+
+Input pair conductance took a third of the signal current
+   At 14 uA and 0.13 to 0.33 V of Vds the bare NMOS pair has about 15 uS of output conductance,
+   which is as large as the 14 uS of the cascode carrying ISS/2. Only 57 to 68 % of the pair's
+   current reached the outputs, so tau was 18 to 20 ns instead of 11 ns. Drain-induced barrier
+   lowering in this process keeps the Early voltage near 1.7 V even at L = 4 um, so a longer pair
+   could not fix it. Lower cascodes between the pair and the speed-branch nodes raise the
+   effective transconductance to about 290 uS.
+
+Lower cascodes on a fixed gate put the pair in triode
+   With the lower cascode gate on a bias from ``bias`` (0.95 V), the pair kept 0.3 V of Vds only
+   while the input common mode sat at its design value, and 0.04 to 0.1 V when it moved up.
+   The lower cascodes now share the dynamic bias node X, which sits a long-diode Vgs above the
+   common source and follows it.
+
+Enable kicks drove ISS negative
+   With the branch switches on the PMOS source side, every enable pulled VBA down 29 mV through
+   Cgs, the branch current rose 50 % and the net tail current went negative, so the outputs did
+   not move at all (the dead zone of finding R2). The switches now sit on the drain side, VBA has
+   1 pF, and 20 fF from E1 to VBA cancels most of the remaining kick. The X current switch was
+   moved to the drain side for the same reason.
+
+Mid-rail NMOS switches did not conduct
+   The body effect of SG13G2 is large: a 1 um NMOS switch passes 1.4 kOhm at 0.3 V, 12 kOhm at
+   0.6 V and almost nothing at 0.75 V. The hold switch therefore let the supply ramp lift the
+   integrator inputs to 1.0 V through CI1, where the input pair had no headroom. VCMI was lowered
+   to 0.49 V, the hold became a CMOS switch to a local diode clamp that sinks the ramp current,
+   and the input switches became wide CMOS pairs.
+
+VCMI could not sink the ramp current
+   Through 24 pF per side a 2 us supply ramp injects about 30 uA into the hold path, and the
+   VCMI replica (1 uA) was pushed to 1.06 V. The local clamp in each integrator takes that current.
+
+Mirror drain voltage
+   The fixed part of the speed-branch reference sat at a 0.65 V drain while its diode sat at
+   0.27 V, and gave 1.31 uA instead of 1 uA. The reference is now a single trim device whose gate
+   the servo sets, so its absolute value no longer matters.
+
+Proportional servo too weak for mismatch
+   The first servo low-passed the sensed common mode and steered a differential pair into the
+   speed-branch reference. Its loop gain was about 2, and five mismatch samples at tt gave
+   CM drops of 37 to 104 mV and two samples with a negative ISS (gain error 7 to 8.5 %).
+   The servo is now integrating: a comparator decides in r2 whether the sensed drop exceeds its
+   target, and a 5 fF packet moves the 2 pF trim gate up or down each cycle.
+
+Reset switch too small
+   With 2 um reset switches the outputs were still 19 mV above VDD when e1 started, because the
+   DAC charge moved through CI1 in r1b. 6 um switches bring them within 10 mV.
+
+Clock generator
+---------------
+
+Kit delay cells too short and too costly
+   A ``dlygate4sd1`` gave only 0.04 ns of P1D lag, and a ``dlygate4sd3`` switches about 30 fF.
+   Small rppd RC sections read by weak inverters replaced them.
+
+Slow ramps cost power
+   Each RC timer drew 0.63 uW, mostly short-circuit current while its ramp recovered. A PMOS
+   that snaps the ramp back at the end of the phase cut it to 0.35 uW.
+
+Power-on detector tail
+   The detector RC was still charging 0.6 us after the ramp and added 0.4 uW. A PMOS now ties the
+   node to VDD once HOLD falls.
+
+Power-on detector spread
+   With a balanced sense inverter the release ranged from 1.35 us (ff_hot) to 2.16 us (ss_cold),
+   which gave holds of one and three cycles. A PMOS-heavy sense inverter moves against the RC
+   corner and brings the three corners to 1.70 to 1.86 us. Mixed corners (tt with wcs passives,
+   tt at 1.08 V) still move the release between 1.09 and 2.23 us and are not closed.
+
+Comparator and summing network
+------------------------------
+
+Shorting switches pulled the summing node down by 340 mV
+   The floating plate network has only tens of fF to ground, so the r1a switch charge moved its
+   common mode from 0.63 to 0.28 V. Smaller shorting switches with half-size dummies fixed it.
+
+Decision on the settling transient
+   The StrongARM resolved in 0.5 ns, before the bottom-plate short had settled, and inputs of
+   mixed sign came out wrong. Three delay cells now delay its clock by 1.2 ns at tt.
+
+Hysteresis from the latch load
+   A NAND latch straight on the StrongARM outputs loaded them by state, and inputs of 2 mV
+   repeated the previous decision. Two equal inverters with a low trip point now drive a NOR
+   latch.
+
+Benches
+-------
+
+Failed operating point
+   A DC operating point of the whole modulator does not converge, and ngspice then starts from
+   a transient operating point in an arbitrary state. Every transient bench starts from an
+   unpowered circuit (``uic``) with the supply ramped.
+
+Timestep too small
+   The first 160-cycle run stopped at 15.5 us with ``timestep too small`` at the input node.
+   Gear integration fixed it and cut the run time by a fifth.
+
+CPU time
+   ngspice in batch mode substitutes ``$`` inside ``shell`` commands, so the CPU time is read by
+   a one-line Python call that finds the ngspice process without a ``$``.

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation. Each finding below keeps its
+failing case, its severity, the fix that is now in the circuit or the benches, and the test or run
+that covers it. Findings that later work covers are tied to a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DAC plates moved after the reset was released: with (u, v) = (-0.5, +1) after an output of
+       -80 mV one output was kicked by up to 375 mV and the common mode dropped up to 213 mV.
+     - serious
+     - Reset is split into r1a (decision) and r1b (DAC plates, CS1 and Cg moved with the outputs
+       still held at VDD). The enable starts only after r1b.
+     - ``int1_step``: full DAC steps that land on +46.9 mV and -46.9 mV from the opposite side,
+       ``release_rise_mv`` (largest output rise above VDD after release).
+   * - R2
+     - Common-mode drop held by open-loop matching: 62.8 mV at tt and 66.9 mV at ff_hot, and a
+       negative ISS gives a dead zone.
+     - serious
+     - c1 = 1/16 (CI1 24 pF) and a common-mode servo in ``int1`` that senses the output common
+       mode at the end of each enable and trims the speed-branch reference.
+     - ``int1_cm_drop`` row at every corner with five mismatch samples. The tail at +-5 % and the
+       ff, 70 C, 1.08 V run are not made yet (``modulator:spec:int1_cm_drop`` in the pending list).
+   * - R3
+     - Cold start set the input common mode only through CS1 charge sharing, about 40 cycles.
+     - serious
+     - Power-on hold in ``clkgen`` for two cycles after the supply passes 90 %, with the inputs
+       of both integrators clamped near VCMI and the outputs held at VDD.
+     - ``startup`` row at every corner. It fails when the X nodes never settle.
+   * - R4
+     - 33 dB of open-loop gain at ss_cold gives 2.46 % gain error against a 2.5 % limit.
+     - serious
+     - Gain fitted by least squares, Vo[n] = p Vo[n-1] + G (CS1/CI1) dV[n] - g X2[n].
+     - Unit tests of the fit (p = 0.998, G = 0.975, both orders and polarities, truncated record
+       fails). ``int1_gain_error`` row at ss_cold. The run with e1 tripled is not made yet.
+   * - R5
+     - The noise budget left out the second integrator (25.4 uV against 25 uV).
+     - serious
+     - See R11.
+     - ``noise`` row prints all four terms and their sum at 70 C.
+   * - R6
+     - Mid-rail CMOS switches cost more drive power, and the input time constant was 16.5 ns.
+     - serious
+     - Switch widths chosen for the body effect of SG13G2 at mid-rail (an NMOS of 1 um passes
+       12 kOhm at 0.6 V), and the gate load counted in ``power``.
+     - ``power`` row at tt. The switch-resistance sweep at ss_cold is not made yet
+       (``modulator:spec:power`` and the corner rows in the pending list).
+   * - R7
+     - CI time over its aim (244 to 259 CPU minutes).
+     - serious
+     - Every bench prints its own CPU time (``cpu_s``).
+     - CI log. The ``dc`` deck at ss_cold is timed in the README.
+   * - R8
+     - The cascode bias node X had no operating point, so the input pair went into triode.
+     - serious
+     - 0.4 uA into X while enabled, through a long diode to the common source. X also biases
+       the lower cascodes, so the input pair keeps about 0.2 V of Vds wherever the input common
+       mode sits.
+     - ``int1_step`` and ``startup`` print ``pair_vds_v`` at mid-enable, the ``startup`` row holds X.
+   * - R9
+     - CS2 delivered no charge, or common-mode charge that pulled the second integrator's inputs
+       toward 0 V.
+     - serious
+     - The two CS2 bottom plates are shorted by a PMOS switch for the transfer.
+     - ``int2_step`` prints ``gain`` (transferred step against CS2/CI2 times the input), and
+       ``dc_error_tt`` depends on it.
+   * - R10
+     - Cg gave g = 0, or +g when wired to the same side.
+     - serious
+     - Cg samples x2 in p1 against VCMI, and in p2 its bottom plates are shorted and its top
+       plates go to the inputs, so it delivers -g x2.
+     - ``int1_step`` holds x2 at +60 mV and then -60 mV and prints ``g_fit``.
+   * - R11
+     - With c1 = 1/20 the second integrator added 15.4 uV at the input.
+     - serious
+     - c1 = 1/16, CS2 1.0 pF and CI2 2.0 pF.
+     - ``noise`` row.
+   * - R12
+     - Loads joining at release kicked the outputs by about 10 mV.
+     - minor
+     - Cx1 and CS2 join the first integrator's outputs at the start of p2 (r1a and r1b), Cx2 and
+       Cg join the second integrator's outputs in r2, while the outputs are held at VDD.
+     - ``int1_step`` ``release_rise_mv``.
+   * - S1
+     - The settling bench had no true final value: with the real clock generator the output
+       freezes when e1 ends, so a held value after the transfer gives nearly zero error however
+       slow the amplifier is (tau of 20 ns instead of 11 ns still reads about 0 %).
+     - serious
+     - Two of the measured steps run with CLK low stretched by 200 ns (more than 8 tau). The
+       final value comes from the stretched enable, and the error compares it with the output
+       at the normal end of e1.
+     - ``int1_step`` with ``--stretched 2``, and the unit tests of the settling measurement (known
+       exponential, both orders of the worst pick, truncated record fails). ``int2_step`` does the
+       same for its overshoot.
