@@ -7,7 +7,8 @@
 * supply ramp, bench clock and bias
 vdd VDD 0 pwl(0 0 2u {vdd})
 vss VSS 0 0
-vclk CLKS 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+* the clock starts once the supply ramp is over
+vclk CLKS 0 pulse(0 {vdd} 2.05u 1n 1n {period/2-1n} {period})
 rclk CLKS CLK 100
 ibias VDD IBIAS 1u
 
@@ -24,18 +25,18 @@ cdout DOUT 0 100f
 
 XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
 
-.options rshunt=1e12
+.options rshunt=1e9 xmu=0.3
 
 .control
 set num_threads=1
 set wr_vecnames
 set numdgt=12
 save v(clk) v(dout) i(vdd) v(ibias) v(vdd)
-tran 1n 52.8u uic
+tran 1n 54.2u uic
 
 * supply power over cycles 40 to 160, IBIAS counted at its pin
-meas tran idd avg i(vdd) from=13.02u to=52.08u
-meas tran vbias avg v(ibias) from=13.02u to=52.08u
+meas tran idd avg i(vdd) from=15.07u to=54.13u
+meas tran vbias avg v(ibias) from=15.07u to=54.13u
 let power_uw = 1e6*(-idd*v(vdd)[length(v(vdd))-1] + 1e-6*vbias)
 echo "power_uw = $&power_uw"
 

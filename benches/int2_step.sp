@@ -9,7 +9,7 @@ vss VSS 0 0
 rclk CLKS CLK 100
 ibias VDD IBIAS 1u
 XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB R1A R1AB T1 T1B RST1B E1 E1B R2 RST2B E2 E2B HOLD HOLDB VDD VSS clkgen
-XBIAS IBIAS VBN VBN2 VBA2 VBX VCMI VSRT VDD VSS bias
+XBIAS IBIAS VBN VBN2 VBA2 VBX VCMI VSH VSL VDD VSS bias
 
 * first integrator output, reference and a zero input through their source impedance
 rx1p X1PS X1P 1k
@@ -31,19 +31,19 @@ rdb DBS DB 100
 XINT2 X1P X1N X2P X2N XB2 VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B HOLD HOLDB VDD VSS int2
 
 * next stages as its load
-XINT1 INP INN VREFP VREFN D DB X2P X2N Y1P Y1N XB1 VCMI VSRT VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS int1
+XINT1 INP INN VREFP VREFN D DB X2P X2N Y1P Y1N XB1 VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS int1
 XSUM INP INN X1P X1N X2P X2N SUMP SUMN VCMI P1 P1B P1D P1DB T1 T1B R1A R1AB VDD VSS sumnet
 XCMP SUMP SUMN R1A DQ DQB DOUT VDD VSS comparator
 cdout DOUT 0 100f
 
-.options rshunt=1e12
+.options rshunt=1e9 xmu=0.3
 
 .control
 set num_threads=1
 set wr_vecnames
 set numdgt=12
 save v(e2) v(x2p) v(x2n) v(x1p) v(x1n) v(xb2)
-tran 0.5n 10.17u uic
+tran 0.5n 10.595u uic
 wrdata int2.txt v(e2) v(x2p) v(x2n) v(x1p) v(x1n)
 * print the CPU time of this run
 shell python3 -c "import os;p=os.getppid();c=open('/proc/%d/comm'%p).read().strip();q=p if c=='ngspice' else int(open('/proc/%d/stat'%p).read().split()[3]);s=open('/proc/%d/stat'%q).read().split();print(chr(10)+'cpu_s'+chr(32)+chr(61)+chr(32)+'%.1f'%((int(s[13])+int(s[14]))/os.sysconf('SC_CLK_TCK')))"

@@ -6,7 +6,7 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD IBIAS 1u
-XBIAS IBIAS VBN VBN2 VBA2 VBX VCMI VSRT VDD VSS bias
+XBIAS IBIAS VBN VBN2 VBA2 VBX VCMI VSH VSL VDD VSS bias
 
 * Each amplifier is frozen at mid-enable: enabled, reset released and inputs on VCMI. One copy
 * drives 10 ohm loads for its transconductance, the other 1 Mohm loads for its noise, both held

@@ -7,7 +7,8 @@
 * supply ramp, bench clock and bias
 vdd VDD 0 pwl(0 0 2u {vdd})
 vss VSS 0 0
-vclk CLKS 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+* the clock starts once the supply ramp is over
+vclk CLKS 0 pulse(0 {vdd} 2.05u 1n 1n {period/2-1n} {period})
 rclk CLKS CLK 100
 ibias VDD IBIAS 1u
 
@@ -24,18 +25,18 @@ cdout DOUT 0 100f
 
 XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
 
-.options rshunt=1e12
+.options rshunt=1e9 xmu=0.3
 
 .control
 set num_threads=1
 set wr_vecnames
 set numdgt=12
 save v(clk) v(vdd) v(xdsm.e1) v(xdsm.e2) v(xdsm.xb1) v(xdsm.xb2) v(xdsm.xint1.ap) v(xdsm.xint1.an) v(xdsm.xint1.xa.d1) v(xdsm.xint1.xa.cs)
-tran 1n 13.05u uic
+tran 1n 15.08u uic
 
 * input pair drain-source voltage at mid-enable of the last cycle
 let vds = v(xdsm.xint1.xa.d1) - v(xdsm.xint1.xa.cs)
-meas tran pair_vds_v find vds at=12.95u
+meas tran pair_vds_v find vds at=15.0u
 
 let cm_in1 = (v(xdsm.xint1.ap) + v(xdsm.xint1.an))/2
 wrdata startup.txt v(clk) v(vdd) v(xdsm.e1) v(xdsm.e2) v(xdsm.xb1) v(xdsm.xb2) cm_in1

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias IBIAS VBN VBN2 VBA2 VBX VCMI VSRT VDD VSS
+.subckt bias IBIAS VBN VBN2 VBA2 VBX VCMI VSH VSL VDD VSS
 
 * cascode reference from the bench current
 XM1 IBIAS IBIAS VBN VSS sg13_lv_nmos w=2u l=1u ; cascode diode
@@ -23,11 +23,16 @@ XM9 VBA2 IBIAS N2 VSS sg13_lv_nmos w=2u l=1u ; cascode
 XM11 VBA2 VBA2 VDD VDD sg13_lv_pmos w=4.3u l=1u ng=4 ; 10u branch gives 2.3 uA each side
 XC4 VDD VBA2 cap_cmim w=26u l=26u ; 1 pF
 
-* input common-mode replica and servo target
+* input common-mode replica
 XM12 VCMI VBX VDD VDD sg13_lv_pmos w=2u l=2u ; 1 uA
-XR1 VCMI VSRT rppd w=0.5u l=58u ; 30 mV below VCMI sets the common-mode drop target
-XM13 VSRT VSRT N3 VSS sg13_lv_nmos w=8u l=1u ng=4 ; input node near 0.45 V, where the NMOS switches still conduct
+XM13 VCMI VCMI N3 VSS sg13_lv_nmos w=8u l=1u ng=4 ; input node near 0.49 V, where the NMOS switches still conduct
 XM14 N3 N3 VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 XC5 VCMI VSS cap_cmim w=36u l=36u ; 2 pF, top plates return their charge here
 
+* quiet servo references, kept apart from the switched VCMI
+XM15 VSH VBX VDD VDD sg13_lv_pmos w=2u l=2u ; 1 uA
+XR1 VSH VSL rppd w=0.5u l=46u ; 24 mV sets the drop target of the higher output
+XM16 VSL VSL N4 VSS sg13_lv_nmos w=8u l=1u ng=4
+XM17 N4 N4 VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+XC6 VSL VSS cap_cmim w=18u l=18u ; 0.5 pF
 .ends

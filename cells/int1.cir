@@ -1,5 +1,5 @@
 * First integrator
-.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSRT VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS
+.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS
 
 * amplifier
 XA AP AN OUTP OUTN X E1 E1B RST1B VBN VBA VBX VDD VSS dynamp
@@ -89,14 +89,18 @@ XM36 AN HOLDB HC VDD sg13_lv_pmos w=8u l=0.13u
 XM37 HC HC HC2 VSS sg13_lv_nmos w=48u l=1u ng=24 ; local clamp sinks the ramp current, wide so it ends near VCMI two cycles after the ramp
 XM38 HC2 HC2 VSS VSS sg13_lv_nmos w=48u l=1u ng=24
 
-* common-mode sense at the end of enable
+* drop of the higher output at the end of enable
+* The lower output also carries half the differential state, which says nothing about ISS,
+* so the servo follows the higher output only.
+XM39 VDD OUTP SM VSS sg13_lv_nmos w=1u l=0.5u ; follower pair passes the higher output
+XM40 VDD OUTN SM VSS sg13_lv_nmos w=1u l=0.5u
+XM41 SM VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ; 0.3 uA keeps the followers' Vgs constant
 X5 R1 RST1B VDD VSS sg13g2_inv_1
-XC5 OUTP SV cap_cmim w=5.8u l=5.8u ; 50 fF sense, small against the 3 pF output load
-XC6 OUTN SV cap_cmim w=5.8u l=5.8u
-XM26 SV R1 VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ; sense node starts each transfer on VCMI
+XC5 SM SV cap_cmim w=8.2u l=8.2u ; 100 fF sense
+XM26 SV R1 VSH VSS sg13_lv_nmos w=0.5u l=0.13u ; sense node starts each transfer on the quiet VSH
 
 * servo decision in r2, while the outputs hold their end-of-enable level
-XCS SV VSRT R2 DS DSB DSO VDD VSS comparator
+XCS SV VSL R2 DS DSB DSO VDD VSS comparator
 
 * charge pump on the trim gate, one packet a cycle
 X6 DNB P1 DS VDD VSS sg13g2_nand2_1

@@ -60,6 +60,20 @@ Proportional servo too weak for mismatch
    The servo is now integrating: a comparator decides in r2 whether the sensed drop exceeds its
    target, and a 5 fF packet moves the 2 pF trim gate up or down each cycle.
 
+Servo followed the mean output
+   With the average of the two outputs as its sense, the servo held the mean drop at its
+   target, but that drop also holds half of the differential state and an early-enable
+   transient of about 10 mV. In a walk with states up to 47 mV, ISS then settled at about zero
+   and the integrator showed a dead zone (gain 0.37 to 0.78 over four mismatch samples, with the
+   drop at 34 to 37 mV). The servo now senses the higher output through an NMOS follower pair,
+   which falls only by the ISS term and the transient.
+
+Servo reference kicked by the switched capacitors
+   The sense node was reset to VCMI and compared with a tap 24 mV below it, but every top-plate
+   switch dumps charge into VCMI, which moved by up to 0.2 V at the edges where the servo
+   decides. The servo now has its own quiet references, VSH and VSL, from a separate replica
+   branch in ``bias``.
+
 Reset switch too small
    With 2 um reset switches the outputs were still 19 mV above VDD when e1 started, because the
    DAC charge moved through CI1 in r1b. 6 um switches bring them within 10 mV.
@@ -110,8 +124,15 @@ Failed operating point
    unpowered circuit (``uic``) with the supply ramped.
 
 Timestep too small
-   The first 160-cycle run stopped at 15.5 us with ``timestep too small`` at the input node.
-   Gear integration fixed it and cut the run time by a fifth.
+   The 160-cycle and step runs stopped with ``timestep too small`` anywhere from 2 to 30 us,
+   each time reported at the clock or bias pin, with trapezoidal and with Gear integration
+   alike. A 1 GOhm shunt on every node (``.options rshunt=1e9``) moved the failures but did not
+   remove them, and neither did a 0.5 ns step limit. Damping the trapezoidal rule with
+   ``xmu=0.3`` removed them at no cost in CPU time, so the failures came from trapezoidal
+   ringing on stiff nodes; ``reltol=1e-4`` and ``trtol=1`` also worked but took 50 % longer.
+   The shunt stays, because it leaks only 1 nA per volt, which moves no held node by more than
+   0.1 mV in a cycle. The benches also start the clock once the 2 us supply ramp is over,
+   because runs whose clock edges fell on the power-on release failed there first.
 
 CPU time
    ngspice in batch mode substitutes ``$`` inside ``shell`` commands, so the CPU time is read by

@@ -5,7 +5,8 @@ import sys
 PERIOD = 325.52e-9
 EDGE = 1e-9
 STRETCH = 200e-9        # extra low (int1) or high (int2) time of a stretched cycle
-START_CYCLES = 10       # supply ramp and power-on hold
+START_CYCLES = 5        # power-on hold and first cycles
+CLOCK_START = 2.05e-6   # the clock starts once the 2 us supply ramp is over
 
 # First integrator walk: (input in full scale, decision) per cycle after start-up.
 # With c1 = 1/16 and vref = 0.5 V the steps are 15.6, 31.3 and 46.9 mV, so the state
@@ -19,7 +20,7 @@ INT1_STRETCHED = (0, 12)    # walk cycles whose transfer is given time to finish
 # Second integrator input: first integrator output in volts per cycle after start-up
 INT2_WALK = [0.03, -0.03, 0.045, 0.045, -0.045, -0.045, 0.015, -0.03, 0.0, 0.03,
              -0.015, 0.045, -0.045, -0.045, 0.03, 0.0, -0.03, 0.045, -0.015, 0.015]
-INT2_STRETCHED = (2, 11)
+INT2_STRETCHED = (3, 12)    # the transfer in cycle n moves the value applied in cycle n - 1
 
 
 def pwl(name, nodes, points):
@@ -29,7 +30,7 @@ def pwl(name, nodes, points):
 
 def clock_edges(cycles, stretched, stretch_low):
     """Rising-edge times of every cycle and the PWL points of the clock."""
-    points, starts, t = [(0.0, "0")], [], 0.0
+    points, starts, t = [(0.0, "0")], [], CLOCK_START
     for n in range(cycles):
         high = PERIOD / 2 + (STRETCH if n in stretched and not stretch_low else 0.0)
         low = PERIOD / 2 + (STRETCH if n in stretched and stretch_low else 0.0)

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 190 60 190 {}
-L 4 -60 -10 -60 190 {}
-L 4 60 -10 60 190 {}
+L 4 -60 210 60 210 {}
+L 4 -60 -10 -60 210 {}
+L 4 60 -10 60 210 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=IBIAS dir=inout}
 L 4 -80 10 -60 10 {}
 T {IBIAS} -55 4 0 0 0.15 0.15 {}
@@ -29,14 +29,17 @@ T {VBX} -55 84 0 0 0.15 0.15 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=VCMI dir=inout}
 L 4 -80 110 -60 110 {}
 T {VCMI} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=VSRT dir=inout}
+B 5 -82.5 127.5 -77.5 132.5 {name=VSH dir=inout}
 L 4 -80 130 -60 130 {}
-T {VSRT} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=VDD dir=inout}
+T {VSH} -55 124 0 0 0.15 0.15 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=VSL dir=inout}
 L 4 -80 150 -60 150 {}
-T {VDD} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=VSS dir=inout}
+T {VSL} -55 144 0 0 0.15 0.15 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=VDD dir=inout}
 L 4 -80 170 -60 170 {}
-T {VSS} -55 164 0 0 0.15 0.15 {}
+T {VDD} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=VSS dir=inout}
+L 4 -80 190 -60 190 {}
+T {VSS} -55 184 0 0 0.15 0.15 {}
 T {@symname} 0 -30 0 0 0.2 0.2 {}
 T {@name} 0 -45 0 0 0.2 0.2 {}
