@@ -24,7 +24,7 @@ rx2p X2PS X2P 1k
 rx2n X2NS X2N 1k
 
 * integrator under test
-XINT1 INP INN VREFP VREFN D DB X2P X2N X1P X1N XB1 VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS int1
+XINT1 INP INN VREFP VREFN D DB X2P X2N X1P X1N XB1 VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B E1 E1B HOLD HOLDB VDD VSS int1
 
 * next stages as its load
 XINT2 X1P X1N Y2P Y2N XB2 VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B HOLD HOLDB VDD VSS int2

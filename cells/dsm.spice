@@ -6,7 +6,7 @@ XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB R1A R1AB T1 T1B RST1B E1 E1B R2 RST2B E
 XBIAS IBIAS VBN VBN2 VBA2 VBX VCMI VSH VSL VDD VSS bias
 
 * loop filter
-XINT1 INP INN VREFP VREFN D DB X2P X2N X1P X1N XB1 VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS int1
+XINT1 INP INN VREFP VREFN D DB X2P X2N X1P X1N XB1 VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B E1 E1B HOLD HOLDB VDD VSS int1
 XINT2 X1P X1N X2P X2N XB2 VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B HOLD HOLDB VDD VSS int2
 
 * quantizer

@@ -1,5 +1,5 @@
 * First integrator
-.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B R2 E1 E1B HOLD HOLDB VDD VSS
+.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B E1 E1B HOLD HOLDB VDD VSS
 
 * amplifier
 XA AP AN OUTP OUTN X E1 E1B RST1B VBN VBA VBX VDD VSS dynamp
@@ -99,14 +99,26 @@ X5 R1 RST1B VDD VSS sg13g2_inv_1
 XC5 SM SV cap_cmim w=8.2u l=8.2u ; 100 fF sense
 XM26 SV R1 VSH VSS sg13_lv_nmos w=0.5u l=0.13u ; sense node starts each transfer on the quiet VSH
 
-* servo decision in r2, while the outputs hold their end-of-enable level
-XCS SV VSL R2 DS DSB DSO VDD VSS comparator
+* servo decision, a StrongARM that evaluates through p1 while the outputs hold
+* It needs no latch, because p1 also carries the charge packet, and a latchless decision
+* powers up in a defined state.
+XM42 ST P1 VSS VSS sg13_lv_nmos w=2u l=0.13u ; tail switch
+XM43 DP SV ST VSS sg13_lv_nmos w=4u l=0.5u ; long pair keeps the decision offset near a few mV
+XM44 DM VSL ST VSS sg13_lv_nmos w=4u l=0.5u
+XM45 XP XN DP VSS sg13_lv_nmos w=1u l=0.13u
+XM46 XN XP DM VSS sg13_lv_nmos w=1u l=0.13u
+XM47 XP XN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM48 XN XP VDD VDD sg13_lv_pmos w=1u l=0.13u
+XM49 XP P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XM50 XN P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XM51 DP P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XM52 DM P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+X6 DN XP VDD VSS sg13g2_inv_1
+X7 UP XN VDD VSS sg13g2_inv_1
+X8 UPB UP VDD VSS sg13g2_inv_1
 
 * charge pump on the trim gate, one packet a cycle
-X6 DNB P1 DS VDD VSS sg13g2_nand2_1
-X7 DN DNB VDD VSS sg13g2_inv_1
-X8 UPB P1 DSB VDD VSS sg13g2_nand2_1
-XM27 Q DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drop below target empties the packet
+XM27 Q DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drop of the higher output below target empties the packet
 XM28 Q UPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; drop above target fills it
 XC7 Q VSS cap_cmim w=1.8u l=1.8u ; 5 fF packet, about 2 mV a cycle on the trim gate
 XM29 Q P2 VT VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 630 60 630 {}
-L 4 -60 -10 -60 630 {}
-L 4 60 -10 60 630 {}
+L 4 -60 610 60 610 {}
+L 4 -60 -10 -60 610 {}
+L 4 60 -10 60 610 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=INP dir=inout}
 L 4 -80 10 -60 10 {}
 T {INP} -55 4 0 0 0.15 0.15 {}
@@ -83,26 +83,23 @@ T {T1B} -55 444 0 0 0.15 0.15 {}
 B 5 -82.5 467.5 -77.5 472.5 {name=RST1B dir=inout}
 L 4 -80 470 -60 470 {}
 T {RST1B} -55 464 0 0 0.15 0.15 {}
-B 5 -82.5 487.5 -77.5 492.5 {name=R2 dir=inout}
+B 5 -82.5 487.5 -77.5 492.5 {name=E1 dir=inout}
 L 4 -80 490 -60 490 {}
-T {R2} -55 484 0 0 0.15 0.15 {}
-B 5 -82.5 507.5 -77.5 512.5 {name=E1 dir=inout}
+T {E1} -55 484 0 0 0.15 0.15 {}
+B 5 -82.5 507.5 -77.5 512.5 {name=E1B dir=inout}
 L 4 -80 510 -60 510 {}
-T {E1} -55 504 0 0 0.15 0.15 {}
-B 5 -82.5 527.5 -77.5 532.5 {name=E1B dir=inout}
+T {E1B} -55 504 0 0 0.15 0.15 {}
+B 5 -82.5 527.5 -77.5 532.5 {name=HOLD dir=inout}
 L 4 -80 530 -60 530 {}
-T {E1B} -55 524 0 0 0.15 0.15 {}
-B 5 -82.5 547.5 -77.5 552.5 {name=HOLD dir=inout}
+T {HOLD} -55 524 0 0 0.15 0.15 {}
+B 5 -82.5 547.5 -77.5 552.5 {name=HOLDB dir=inout}
 L 4 -80 550 -60 550 {}
-T {HOLD} -55 544 0 0 0.15 0.15 {}
-B 5 -82.5 567.5 -77.5 572.5 {name=HOLDB dir=inout}
+T {HOLDB} -55 544 0 0 0.15 0.15 {}
+B 5 -82.5 567.5 -77.5 572.5 {name=VDD dir=inout}
 L 4 -80 570 -60 570 {}
-T {HOLDB} -55 564 0 0 0.15 0.15 {}
-B 5 -82.5 587.5 -77.5 592.5 {name=VDD dir=inout}
+T {VDD} -55 564 0 0 0.15 0.15 {}
+B 5 -82.5 587.5 -77.5 592.5 {name=VSS dir=inout}
 L 4 -80 590 -60 590 {}
-T {VDD} -55 584 0 0 0.15 0.15 {}
-B 5 -82.5 607.5 -77.5 612.5 {name=VSS dir=inout}
-L 4 -80 610 -60 610 {}
-T {VSS} -55 604 0 0 0.15 0.15 {}
+T {VSS} -55 584 0 0 0.15 0.15 {}
 T {@symname} 0 -30 0 0 0.2 0.2 {}
 T {@name} 0 -45 0 0 0.2 0.2 {}
