@@ -31,7 +31,7 @@ XC5 VCMI VSS cap_cmim w=36u l=36u ; 2 pF, top plates return their charge here
 
 * quiet servo references, kept apart from the switched VCMI
 XM15 VSH VBX VDD VDD sg13_lv_pmos w=2u l=2u ; 1 uA
-XR1 VSH VSL rppd w=0.5u l=46u ; 24 mV sets the drop target of the higher output
+XR1 VSH VSL rppd w=0.5u l=71u ; 37 mV, the drop target of the higher output plus the 25 mV the follower pair adds when one output leads
 XM16 VSL VSL N4 VSS sg13_lv_nmos w=8u l=1u ng=4
 XM17 N4 N4 VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 XC6 VSL VSS cap_cmim w=18u l=18u ; 0.5 pF

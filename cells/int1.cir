@@ -98,13 +98,15 @@ XM41 SM VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ; 0.3 uA keeps the followers' Vgs c
 X5 R1 RST1B VDD VSS sg13g2_inv_1
 XC5 SM SV cap_cmim w=8.2u l=8.2u ; 100 fF sense
 XM26 SV R1 VSH VSS sg13_lv_nmos w=0.5u l=0.13u ; sense node starts each transfer on the quiet VSH
+XM53 SR R1 VSL VSS sg13_lv_nmos w=0.5u l=0.13u ; reference node sampled the same way, so both inputs take the same kickback
+XC55 SR VSS cap_cmim w=8.2u l=8.2u ; matches the 100 fF sense capacitor
 
 * servo decision, a StrongARM that evaluates through p1 while the outputs hold
 * It needs no latch, because p1 also carries the charge packet, and a latchless decision
 * powers up in a defined state.
 XM42 ST P1 VSS VSS sg13_lv_nmos w=2u l=0.13u ; tail switch
 XM43 DP SV ST VSS sg13_lv_nmos w=4u l=0.5u ; long pair keeps the decision offset near a few mV
-XM44 DM VSL ST VSS sg13_lv_nmos w=4u l=0.5u
+XM44 DM SR ST VSS sg13_lv_nmos w=4u l=0.5u
 XM45 XP XN DP VSS sg13_lv_nmos w=1u l=0.13u
 XM46 XN XP DM VSS sg13_lv_nmos w=1u l=0.13u
 XM47 XP XN VDD VDD sg13_lv_pmos w=1u l=0.13u
