@@ -128,7 +128,11 @@ XC8 VT VSS cap_cmim w=36u l=36u ; 2 pF trim store, steps of about 0.5 uA in ISS
 XM30 VT HOLD VBN VSS sg13_lv_nmos w=0.5u l=0.13u ; hold starts the trim at one unit of the reference
 
 * speed-branch reference with its trim
-XM31 VBA VT VSS VSS sg13_lv_nmos w=2u l=1u ; one reference unit at VBN, about 1.3 uA at this drain voltage
+* The trim can add at most 0.1 uA to the reference, so however the servo decides, ISS stays
+* between about 0.6 and 2.6 uA at tt and the integrator never reaches its dead zone.
+XM31 VBA VBN VSS VSS sg13_lv_nmos w=1.9u l=1u ; 1.25 uA fixed at its 0.7 V drain, ISS near 2.6 uA without trim
+XM54 VBA VT TT VSS sg13_lv_nmos w=2u l=1u ; trim switch, set by the servo
+XM55 TT VBN VSS VSS sg13_lv_nmos w=0.5u l=4u ; limits the trim to 0.1 uA, 1 uA of IA per branch
 XM34 VBA VBA VDD VDD sg13_lv_pmos w=1u l=1u ; one tenth of a speed branch
 XC9 VDD VBA cap_cmim w=26u l=26u ; 1 pF keeps VBA recovering within 30 ns of each enable kick
 XC53 E1 VBA cap_cmim w=3.6u l=3.6u ; 20 fF cancels most of that kick

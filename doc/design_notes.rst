@@ -74,6 +74,22 @@ Servo reference kicked by the switched capacitors
    decides. The servo now has its own quiet references, VSH and VSL, from a separate replica
    branch in ``bias``.
 
+Servo comparator latch and kickback
+   The first integrating servo reused the modulator's comparator cell. Its latches power up
+   in a balanced state, and the 160-cycle runs then stopped with ``timestep too small`` soon
+   after the clock started; without that instance the same deck ran through. It was replaced
+   by a latchless StrongARM clocked by p1, which holds its decision for the whole phase that
+   also carries the charge packet. The sense node (100 fF) and the low-impedance reference
+   then took different kickback from the comparator, about 25 mV of systematic error, so the
+   reference is now a second 100 fF node reset to VSL in the same phase.
+
+Follower pair offset
+   The NMOS follower pair shares its 0.3 uA between both followers while the outputs are
+   equal, at reset, and passes it all through one follower once the outputs part. In weak
+   inversion that adds n UT ln 2, about 25 mV, to the sensed drop, which drove ISS to zero.
+   The target between VSH and VSL was raised from 24 to 37 mV to absorb it. The error depends on
+   the differential state, so the drop the servo settles to still moves with the signal.
+
 Reset switch too small
    With 2 um reset switches the outputs were still 19 mV above VDD when e1 started, because the
    DAC charge moved through CI1 in r1b. 6 um switches bring them within 10 mV.
