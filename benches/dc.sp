@@ -25,7 +25,7 @@ cdout DOUT 0 100f
 
 XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
 
-.options rshunt=1e9 xmu=0.3
+.options rshunt=1e9 method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -90,6 +90,14 @@ Follower pair offset
    The target between VSH and VSL was raised from 24 to 37 mV to absorb it. The error depends on
    the differential state, so the drop the servo settles to still moves with the signal.
 
+Servo range bounded
+   With the follower offset and the early-enable transient both in the sensed drop, the servo
+   still raised the speed-branch current until ISS reached zero, and five mismatch samples at
+   tt showed the dead zone again. The trim now adds at most 0.1 uA to a fixed 1.25 uA
+   reference, so ISS stays between about 0.6 and 2.6 uA at tt whatever the servo decides.
+   This is a first-cut bound: the servo itself still needs a sense without the follower
+   offset before it can hold the drop at its target over corners and mismatch.
+
 Reset switch too small
    With 2 um reset switches the outputs were still 19 mV above VDD when e1 started, because the
    DAC charge moved through CI1 in r1b. 6 um switches bring them within 10 mV.

@@ -26,8 +26,9 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - Common-mode drop held by open-loop matching: 62.8 mV at tt and 66.9 mV at ff_hot, and a
        negative ISS gives a dead zone.
      - serious
-     - c1 = 1/16 (CI1 24 pF) and a common-mode servo in ``int1`` that senses the output common
-       mode at the end of each enable and trims the speed-branch reference.
+     - c1 = 1/16 (CI1 24 pF) and an integrating servo in ``int1`` that senses the drop of the
+       higher output at the end of each enable and trims the speed-branch reference one charge
+       packet a cycle. The trim is bounded, so ISS stays between about 0.6 and 2.6 uA at tt.
      - ``int1_cm_drop`` row at every corner with five mismatch samples. The tail at +-5 % and the
        ff, 70 C, 1.08 V run are not made yet (``modulator:spec:int1_cm_drop`` in the pending list).
    * - R3
