@@ -32,6 +32,24 @@ target. A passive network sums the input and both integrator outputs onto a Stro
 
 RESULTS_TABLE
 
+## Verification
+
+Every figure above comes from the schematic: the cells are netlisted by xschem from their
+schematics and simulated in ngspice 45 with the kit's models, junction areas from the kit's
+MOS wrapper and estimated wire loads. The first integrator is not drawn yet, so no figure comes
+from an extracted layout, and the rows that the specification sets on the extracted first
+integrator stand open in `signoff/pending`. The Python model, its agreement with the
+transistors and the sinc3 decimator are later work.
+
+| Bench | Rows | What it runs |
+|---|---|---|
+| `dc` | dc_error_tt, dc_error, power | Whole modulator from an unpowered supply, 160 clock cycles, DC input of +0.25 or -0.5 of full scale |
+| `int1_step` | int1_settling, int1_gain_error, int1_cm_drop, int1_overshoot | First integrator with the clock generator and its real loads, a walk over both ends of its range, two steps with the clock low stretched by 200 ns for the true final value, least-squares fit of leak, gain and g |
+| `int2_step` | int2_overshoot | Second integrator with its loads, two steps with the clock high stretched |
+| `noise` | noise | kT/C and .noise terms of both integrators at the transfer operating point, an estimate |
+| `startup` | startup | Whole modulator from an unpowered supply, 40 cycles, X nodes and input common mode |
+| `clkgen`, `comparator` | none | Block benches, run outside CI at tt, ss_cold and ff_hot; their figures are listed at the end of each deck |
+
 ## Using it
 
 The flow needs ngspice, xschem, Python 3 with pip, GNU make, the IHP SG13G2 PDK under
