@@ -30,7 +30,30 @@ target. A passive network sums the input and both integrator outputs onto a Stro
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone (the CI
+run of the commit that added the Gear settings for the long decks), on the schematic. The
+step-bench rows carry five mismatch samples at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| int1_settling | 0.1 % | 0.051 to 0.115 % | 24 to 57 % | 2.0 to 2.1 % (two samples stopped) | open |
+| int1_gain_error (ss_cold) | 2.5 % | 0.07 to 46 % | 32 to 126 % | 57 to 68 % | open |
+| int1_cm_drop | 60 mV | 26 to 47 mV | 109 to 186 mV | 21 to 22 mV | open |
+| int1_overshoot | 5 % | 0.12 to 1.06 % | 0.47 to 5.2 % | 2.5 to 2.8 % | open |
+| int2_overshoot | 5 % | 0.09 % | no measurable step | run stopped | open |
+| startup | 8 cycles | 4 cycles (schematic run at tt before the CI) | run stopped | see CI log | open |
+| noise (70 C, estimate) | 25 uV | 17.9 uV | 18.0 uV | 19.4 uV | met |
+| dc_error_tt, dc_error, power | 2 %, 2 %, 60 uW | see CI log | see CI log | both runs stopped | dc_error open |
+
+At tt the first integrator settles to 0.05 to 0.08 % with a gain within 0.2 % in the samples
+whose net tail current stays positive. The samples and corners where it does not show the dead
+zone of a non-positive ISS, and at ss_cold the amplifier does not settle within e1. "Run
+stopped" means that ngspice ended the transient with ``timestep too small`` (see the design
+notes). At ff_hot the noise fixture freezes the first amplifier with no net tail current
+(1 uS of transconductance), so its amplifier term there is not a valid estimate.
+
+The 160-cycle `dc` deck takes about 50 minutes of CPU at tt and ss_cold with Gear integration
+(the CI run is the timing; two ff_hot runs stopped after 18 and 37 minutes).
 
 ## Verification
 
