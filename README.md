@@ -41,9 +41,10 @@ step-bench rows carry five mismatch samples at each corner.
 | int1_cm_drop | 60 mV | 26 to 47 mV | 109 to 186 mV | 21 to 22 mV | open |
 | int1_overshoot | 5 % | 0.12 to 1.06 % | 0.47 to 5.2 % | 2.5 to 2.8 % | open |
 | int2_overshoot | 5 % | 0.09 % | no measurable step | run stopped | open |
-| startup | 8 cycles | 4 cycles (schematic run at tt before the CI) | run stopped | see CI log | open |
+| startup | 8 cycles | 16 cycles (X of the first integrator follows the servo trim) | run stopped | 16 cycles | open |
 | noise (70 C, estimate) | 25 uV | 17.9 uV | 18.0 uV | 19.4 uV | met |
-| dc_error_tt, dc_error, power | 2 %, 2 %, 60 uW | see CI log | see CI log | both runs stopped | dc_error open |
+| dc_error_tt, dc_error | 2 % | not finished in the session | 2.5 % (+0.25), 11.4 % (-0.5) | both runs stopped | open |
+| power (tt) | 60 uW | not finished in the session | 26.5 uW | 31.5 to 38.8 uW (partial runs) | not judged |
 
 At tt the first integrator settles to 0.05 to 0.08 % with a gain within 0.2 % in the samples
 whose net tail current stays positive. The samples and corners where it does not show the dead
@@ -52,8 +53,9 @@ stopped" means that ngspice ended the transient with ``timestep too small`` (see
 notes). At ff_hot the noise fixture freezes the first amplifier with no net tail current
 (1 uS of transconductance), so its amplifier term there is not a valid estimate.
 
-The 160-cycle `dc` deck takes about 50 minutes of CPU at tt and ss_cold with Gear integration
-(the CI run is the timing; two ff_hot runs stopped after 18 and 37 minutes).
+The 160-cycle `dc` deck took 3685 to 3719 s of CPU (about 62 minutes) at ss_cold with Gear
+integration in that run, against a plan of 10 minutes; the two ff_hot runs stopped after 18 and
+37 minutes, and the tt runs were still running after 60 minutes when the record was taken.
 
 ## Verification
 
