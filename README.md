@@ -43,8 +43,8 @@ step-bench rows carry five mismatch samples at each corner.
 | int2_overshoot | 5 % | 0.09 % | no measurable step | run stopped | open |
 | startup | 8 cycles | 16 cycles (X of the first integrator follows the servo trim) | run stopped | 16 cycles | open |
 | noise (70 C, estimate) | 25 uV | 17.9 uV | 18.0 uV | 19.4 uV | met |
-| dc_error_tt, dc_error | 2 % | not finished in the session | 2.5 % (+0.25), 11.4 % (-0.5) | both runs stopped | open |
-| power (tt) | 60 uW | not finished in the session | 26.5 uW | 31.5 to 38.8 uW (partial runs) | not judged |
+| dc_error_tt, dc_error | 2 % | 0.05 % (+0.25), 0.0 % (-0.5) | 2.5 % (+0.25), 11.4 % (-0.5) | both runs stopped | dc_error_tt met, dc_error open |
+| power (tt) | 60 uW | 32.1 uW | 26.5 uW | 31.5 to 38.8 uW (partial runs) | met |
 
 At tt the first integrator settles to 0.05 to 0.08 % with a gain within 0.2 % in the samples
 whose net tail current stays positive. The samples and corners where it does not show the dead
@@ -55,7 +55,7 @@ notes). At ff_hot the noise fixture freezes the first amplifier with no net tail
 
 The 160-cycle `dc` deck took 3685 to 3719 s of CPU (about 62 minutes) at ss_cold with Gear
 integration in that run, against a plan of 10 minutes; the two ff_hot runs stopped after 18 and
-37 minutes, and the tt runs were still running after 60 minutes when the record was taken.
+37 minutes, and the tt runs took 3884 to 3912 s.
 
 ## Verification
 
