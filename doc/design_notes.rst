@@ -102,6 +102,16 @@ Reset switch too small
    With 2 um reset switches the outputs were still 19 mV above VDD when e1 started, because the
    DAC charge moved through CI1 in r1b. 6 um switches bring them within 10 mV.
 
+Corner and mismatch runs (open)
+   The first sign-off run over the corners showed the first integrator in its dead zone in
+   three of five tt mismatch samples and at ss_cold (settling 24 to 57 %, drop up to 186 mV).
+   The cause is the servo sense, whose follower offset depends on the signal, together with a
+   trim bounded for tt. A sense without that offset is the fix still to make. The second
+   integrator has a fixed ISS and made no measurable step at ss_cold; it needs the same servo or
+   more margin. Start-up took 16 cycles at tt and ff_hot because the first integrator's X node
+   follows the trim while the servo ramps; starting the trim at its settled level during the
+   hold is the fix to try. These rows stand in ``signoff/pending``.
+
 Clock generator
 ---------------
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 import re
 
 import numpy as np
@@ -138,3 +139,15 @@ def environment_path(name):
     if text is None or not text.strip():
         raise WaveformError(f"environment variable {name} is not set")
     return text
+
+
+def report(script, measure):
+    """Run a measurement, print its figures as name = value lines, and return the exit code."""
+    try:
+        figures = measure()
+    except WaveformError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
