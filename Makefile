@@ -1,25 +1,21 @@
 # Modulator build and checks
 
 PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := dynamp int1 int2 bias sumnet comparator clkgen
-SOURCES := $(CELLS:%=cells/%.cir)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEAVES := dynamp bias sumnet comparator clkgen
+LEVELS := int1 int2
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=cells/%.spice)
 
-.PHONY: all setup schematics stimulus regenerated netlists test signoff tt clean
+.PHONY: all setup stimulus regenerated netlists test signoff tt clean
 
 all: netlists
 
-# Regenerate the schematics from their cell sources
-schematics: $(SOURCES)
-	python3 tools/spice2sch.py xschem $(SOURCES)
-
-# Netlist every cell from its schematic, and rebuild the generated sources for comparison
-netlists: $(NETLISTS) build/netlist/cells.spice regenerated
+# Netlist every leaf from its schematic, and rebuild the generated stimulus for comparison
+netlists: build/netlist/cells.spice regenerated
 
 regenerated:
-	@mkdir -p build/xschem build/stimulus
-	python3 tools/spice2sch.py build/xschem $(SOURCES)
+	@mkdir -p build/stimulus
 	python3 tools/step_stimulus.py int1 build/stimulus/int1_stimulus.inc
 	python3 tools/step_stimulus.py int2 build/stimulus/int2_stimulus.inc
 

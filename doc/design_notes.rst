@@ -149,6 +149,21 @@ Hysteresis from the latch load
    repeated the previous decision. Two equal inverters with a low trip point now drive a NOR
    latch.
 
+Schematics
+----------
+
+Drawn leaves
+   The leaf schematics were first written by a script from SPICE copies, as rows of symbols
+   joined by labels. Each leaf is now drawn in xschem and is its own source, and the script and
+   the copies are gone. Each drawn schematic was netlisted and compared once with the netlist
+   it replaced, by netgen with the kit's setup (which matches the kit devices and logic cells
+   by pins) and by a sorted diff of the device lines (which covers the sizes). ``dynamp``,
+   ``bias``, ``comparator`` and ``clkgen`` (95 devices, 73 nets) matched uniquely, with equal
+   device lines and port order. ``sumnet`` differed only in its two wire loads, which became
+   plain capacitors (``CWIRE_SUMP``, ``CWIRE_SUMN``, 4 fF), and matched once those two lines of
+   the old netlist were rewritten. After the comparison the clock generator lost one inverter
+   whose output drove nothing (``late10``).
+
 Benches
 -------
 
@@ -158,15 +173,135 @@ Failed operating point
    unpowered circuit (``uic``) with the supply ramped.
 
 Timestep too small
-   The 160-cycle and step runs stopped with ``timestep too small`` anywhere from 2 to 30 us,
-   each time reported at the clock or bias pin, with trapezoidal and with Gear integration
-   alike. A 1 GOhm shunt on every node (``.options rshunt=1e9``) moved the failures but did not
-   remove them, and neither did a 0.5 ns step limit. Damping the trapezoidal rule with
-   ``xmu=0.3`` removed them at no cost in CPU time, so the failures came from trapezoidal
-   ringing on stiff nodes; ``reltol=1e-4`` and ``trtol=1`` also worked but took 50 % longer.
-   The shunt stays, because it leaks only 1 nA per volt, which moves no held node by more than
-   0.1 mV in a cycle. The benches also start the clock once the 2 us supply ramp is over,
-   because runs whose clock edges fell on the power-on release failed there first.
+   The first sign-off run stopped six of thirty runs with ``timestep too small``, each reported
+   at CLK, IBIAS or P1. ngspice names the first node in its order that fails the convergence
+   test, so these names say only that the whole solution failed. A run of the ``dc`` deck at
+   ss_cold (+0.25 FS) that stopped at 37.37 us on every repeat was saved node by node. Its last
+   step was 0.83 ns wide, 3.6 ns after the clock fell, across the fall of P1D, and in that step
+   the floating stack node of the nand3 that drives RST2B jumped to -0.34 V.
+
+   Every bench pin now carries its pin and wire capacitance (1 pF on IBIAS, 0.2 pF on CLK,
+   VREFP, VREFN, INP and INN). That was not enough on its own. The trials below ran the same
+   deck, all with the pin capacitance, eight at a time on one machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Integration and tolerances
+        - Run
+        - Result
+      * - Gear, reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11, cshunt 0.1 fF
+        - ``dc`` ss_cold, -0.5 FS
+        - finished, 491 s of CPU
+      * - the same
+        - ``dc`` ss_cold, +0.25 FS
+        - stopped at 37.37 us
+      * - the same with gmin 1e-10, or with pivrel 1e-2
+        - ``dc`` ss_cold, +0.25 FS
+        - stopped at 37.37 us, the same step
+      * - the same with KLU
+        - ``dc`` ss_cold, +0.25 FS
+        - stopped at 32.65 us
+      * - the same with KLU and pivrel 1e-2
+        - ``dc`` ss_cold, +0.25 FS
+        - finished, 491 s
+      * - the same with cshunt 1 fF
+        - ``dc`` ss_cold, +0.25 FS
+        - stopped at 21.26 us
+      * - Gear, default tolerances, rshunt 1e9, cshunt 0.1 fF
+        - ``dc`` ss_cold, +0.25 FS
+        - stopped at 17.87 us
+      * - trapezoidal with xmu 0.3, default tolerances, rshunt 1e9, cshunt 0.1 fF
+        - ``dc`` ss_cold, +0.25 FS
+        - finished, 698 s
+      * - the same
+        - ``int1_step`` ss_cold, samples 1 to 5
+        - sample 5 stopped at 6.99 us
+      * - the same with cshunt 1 fF
+        - ``int1_step`` ss_cold, sample 5
+        - finished, 175 s
+      * - Gear, default tolerances, rshunt 1e9, cshunt 0.1 fF or 1 fF
+        - ``int1_step`` ss_cold, sample 5
+        - finished, 196 to 201 s
+      * - trapezoidal with xmu 0.3, default tolerances, rshunt 1e9, cshunt 0.1 fF
+        - ``dc`` ff_hot +0.25 FS, ss_cold -0.5 FS
+        - stopped at 4.18 us and 12.34 us
+      * - trapezoidal with xmu 0.3, default tolerances, rshunt 1e9, cshunt 1 fF
+        - ``dc`` at tt, ss_cold and ff_hot, both inputs
+        - three of the first three to end stopped (tt +0.25 FS at 25.17 us, ss_cold +0.25 FS
+          at 1.92 us, ff_hot -0.5 FS at 10.05 us)
+      * - the same
+        - ``int1_step`` ff_hot, samples 1 to 5
+        - sample 4 stopped at 2.54 us
+
+   A stop that gmin and pivrel leave exactly in place but KLU moves is a divergence of the
+   Newton iteration from one bad step, not a matrix that is nearly singular. Two more stops
+   were saved node by node. The ss_cold stop at 1.92 us came while the power-on detector's
+   reset ramped through mid-rail at 33 mV/ns into the hold counter's flip-flops, and one
+   flip-flop's internal node jumped 0.32 V in a single 1 ns step. The ff_hot stop at 4.18 us
+   came while the r1a timer's RC ramp crossed the threshold of its sense inverter, in steps of
+   0.125 to 0.25 ns. Every saved stop sits on a slow ramp into kit logic or just after a clock
+   edge, and none was removed by a solver setting at every corner.
+
+   The reset of the hold counter now passes two more inverters, so the flip-flops see a square
+   edge. The RC timers of the clock generator remain, and their replacement belongs to its
+   rework for the order of edges at the end of each enable.
+
+   The ``dc`` and ``startup`` decks keep Gear with ``reltol=1e-4``, because it is the only
+   setting whose 160-cycle tt runs have finished in every sign-off run so far, and those runs
+   gate the sign-off. It costs about five times the CPU budget. The step decks use damped
+   trapezoidal integration with a 0.1 fF shunt on every node
+   (``.options rshunt=1e9 xmu=0.3 cshunt=1e-16``). Stops that are left show as failed runs in
+   the sign-off report and in ``signoff/pending``.
+
+Tolerance check of the step deck
+   The ``int1_step`` deck was rerun at tt without mismatch with tighter settings. Its figures
+   moved by less than a tenth of each limit (0.01 % settling, 0.25 % gain, 6 mV drop, 0.5 %
+   overshoot). The first integrator sits near its dead zone in this run, which shows in its
+   gain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - Settling (%)
+        - Overshoot (%)
+        - Drop (mV)
+        - Gain
+      * - deck: xmu 0.3, reltol 1e-3, cshunt 0.1 fF
+        - 0.0795
+        - 1.136
+        - 26.04
+        - 0.7860
+      * - reltol 1e-4
+        - 0.0775
+        - 1.272
+        - 26.42
+        - 0.7842
+      * - reltol 1e-5
+        - 0.0778
+        - 1.321
+        - 26.39
+        - 0.7843
+      * - trtol 1
+        - 0.0775
+        - 1.262
+        - 26.39
+        - 0.7839
+      * - Gear, reltol 1e-4
+        - 0.0786
+        - 1.325
+        - 26.27
+        - 0.7846
+
+   The same check failed with a 1 fF shunt, whose gain moved from 0.727 to 0.781 when reltol
+   was cut to 1e-4, so that setting was dropped.
+
+Release spike in the drop
+   The drop was first taken from the common mode at the instant e1 crossed mid-rail. The
+   release of the reset switches puts a spike of 5 to 12 mV on both outputs, under 1 ns wide,
+   whose sampled height followed the time step, so the drop moved by 7 mV when reltol was cut
+   to 1e-4. The drop now starts from the held level 1 ns before the enable.
 
 CPU time
    ngspice in batch mode substitutes ``$`` inside ``shell`` commands, so the CPU time is read by

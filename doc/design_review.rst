@@ -102,3 +102,90 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - ``int1_step`` with ``--stretched 2``, and the unit tests of the settling measurement (known
        exponential, both orders of the worst pick, truncated record fails). ``int2_step`` does the
        same for its overshoot.
+   * - C1
+     - The tail starts before the speed branches. At ss_cold both outputs of the first integrator
+       fall 95 to 130 mV in the first 5 ns of e1, and the drop reads 109 to 186 mV.
+     - serious
+     - Branch and X currents are to start before the tail, steered into a dump node held near
+       the cascode node's voltage during r1b. Not built yet.
+     - ``int1_cm_drop`` at every corner and sample. The start-transient figure of ``int1_step``
+       comes with the fix (``modulator:spec:int1_*`` in the pending list).
+   * - C2
+     - The enable ends before the output is sampled. At tt the held outputs fall 40 to 85 mV
+       within 10 ns of the fall of e1, when P2 and P2D open the top-plate and CS2 switches.
+     - serious
+     - Every switch on the first amplifier's inputs or outputs that opens at the end of p2 is to
+       open while e1 is still on, and e1 is to end last. Not built yet.
+     - ``int1_settling`` and ``dc_error``. The figure for the held-output change from the end of
+       e1 to the next r1a comes with the fix.
+   * - C3
+     - The servo decides on the end-of-enable drop of C2 and on a follower offset of 25 mV, and
+       trims ISS to its floor (-0.07 to 1.14 uA over five tt samples).
+     - serious
+     - A ``cmservo`` cell that senses the plain output common mode through equal capacitors
+       before e1 ends. Not built yet (``cmservo`` in the pending list).
+     - ``int1_step`` ISS and trim at every corner and sample, with the cell.
+   * - C4
+     - ISS is the difference of currents 28 times larger, and the second integrator's branch
+       reference is a 4.3 um device of four fingers against 1 um fingers. At ss_cold that
+       integrator makes no measurable step.
+     - serious
+     - Geometric mirrors with matched drains and an ISS term near 32 mV. Not built yet.
+     - ``int2_overshoot`` and the ``int1_*`` rows, with ISS printed by both step benches.
+   * - C5
+     - The noise fixture biases the first amplifier from a fixed 1.25 uA, which at ff_hot leaves
+       ISS below zero and gm1 at 1 uS, so the row reads 19.4 uV as met.
+     - serious
+     - The fixture is to take the settled servo's branch reference and stop when a gm is
+       outside its budget. Not built yet.
+     - ``noise`` row, which prints ``gm1_us`` and ``gm2_us`` at every corner.
+   * - C6
+     - Pins of a few femtofarads behind an ideal source or 100 Ohm stopped six of thirty runs.
+     - serious
+     - Every bench pin carries its pin and wire capacitance (1 pF on IBIAS, 0.2 pF on CLK,
+       VREFP, VREFN, INP and INN). Pin capacitance alone did not stop the failures, see the
+       design notes on solver settings.
+     - Every run of every bench at every corner, in the sign-off run. A stopped run fails its row.
+   * - C7
+     - The 160-cycle deck took 32 to 62 CPU minutes at ss_cold.
+     - serious
+     - Integration method and tolerances chosen per deck, see the design notes. Not met yet:
+       every faster setting stopped some long runs, so the ``dc`` deck keeps Gear with reltol
+       1e-4, and the budget stands in ``signoff/pending``.
+     - Each bench prints ``cpu_s``, and the README lists the slowest runs.
+   * - C8
+     - Wire estimates were drawn as MIM capacitors, which a drawn layout cannot match.
+     - minor
+     - Wire estimates are plain capacitors named ``CWIRE*``.
+     - LVS of the drawn first integrator, once it is drawn.
+   * - C9
+     - The leaf schematics were written by a script from SPICE copies.
+     - serious
+     - Every leaf (``dynamp``, ``bias``, ``sumnet``, ``comparator``, ``clkgen``) is drawn in
+       xschem as its source. ``int1`` and ``int2`` are hand-written SPICE above their leaves. The
+       schematic writer and the SPICE copies of the leaves are removed.
+     - The netgen comparison of each drawn schematic with the netlist it replaced, recorded in
+       the design notes.
+   * - T1
+     - The drop is a sum: with a 40 mV ISS term the largest state reads 51 to 53 mV before the
+       servo's step and offset.
+     - serious
+     - ISS term near 32 mV and a servo comparator offset of at most 1.5 mV. Not built yet.
+     - ``int1_cm_drop`` after a landing on +-52 mV from small states.
+   * - T2
+     - A branch that runs into a held cascode node precharges it, and the idle output rejoins 20 to
+       40 ns late with 4 to 13 % overshoot.
+     - serious
+     - Branches steered into a dump node until the enable. Not built yet.
+     - ``int1_overshoot`` at every corner and sample.
+   * - T3
+     - A servo that starts from one end needs about 17 cycles.
+     - serious
+     - Five successive-approximation decisions after the hold. Not built yet.
+     - ``startup`` row.
+   * - T4
+     - Seven 160-cycle runs at 12 minutes each leave about 4.5 s of CPU a cycle.
+     - serious
+     - The ``dc`` deck is timed at ss_cold, and again on the extracted first integrator before
+       its layout key goes in.
+     - ``cpu_s`` of the ``dc`` runs in the CI log and the README.

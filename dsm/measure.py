@@ -8,6 +8,7 @@ FIRST_CYCLE = 33
 BIT_COUNT = 128
 STRETCH_FACTOR = 1.5
 FINAL_LEAD = 0.5e-9
+HELD_LEAD = 1e-9
 INPUT_LEAD = 60e-9
 RELEASE_WINDOW = 20e-9
 MIN_STEP = 5e-3
@@ -131,8 +132,10 @@ def overshoot_pct(vd_wave, rise, fall):
 # Common mode and release
 
 def cm_drop_mv(cm_wave, rise, fall):
-    at_rise, before_fall = sample(*cm_wave, [rise, fall - FINAL_LEAD])
-    return 1000 * (at_rise - before_fall)
+    # Start from the held level, because the release spike at the edge is under a nanosecond
+    # wide and its sampled height follows the time step
+    held, before_fall = sample(*cm_wave, [rise - HELD_LEAD, fall - FINAL_LEAD])
+    return 1000 * (held - before_fall)
 
 
 def release_rise_mv(outp, outn, rise, vdd):

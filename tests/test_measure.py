@@ -419,6 +419,16 @@ def test_cm_drop_takes_worst_normal_pulse(tmp_path, drops):
                             "x1_release_rise_mv"}
 
 
+def test_cm_drop_ignores_release_spike(tmp_path):
+    widths = [150 * NS] * 4
+    rises, _, _ = pulse_train(widths)
+    bumps = [(rises[index], 0.63) for index in range(4)]
+    t, rises, falls, vd, cm = cm_record([0.010, 0.025, 0.015, 0.0], widths, bumps)
+    write_step(tmp_path / "step.txt", t, rises, falls, vd, cm)
+    figures = figures_of(run_step(tmp_path, step_arguments(0, 1)))
+    assert figures["cm_drop_mv"] == pytest.approx(25.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("sign, highest", [(1, 0), (-1, 1), (1, 5)])
 def test_release_rise_window(tmp_path, sign, highest):
     widths = [150 * NS] * 6

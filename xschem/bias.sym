@@ -7,39 +7,39 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 210 60 210 {}
-L 4 -60 -10 -60 210 {}
-L 4 60 -10 60 210 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=IBIAS dir=inout}
-L 4 -80 10 -60 10 {}
-T {IBIAS} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=VBN dir=inout}
-L 4 -80 30 -60 30 {}
-T {VBN} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=VBN2 dir=inout}
-L 4 -80 50 -60 50 {}
-T {VBN2} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=VBA2 dir=inout}
-L 4 -80 70 -60 70 {}
-T {VBA2} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=VBX dir=inout}
-L 4 -80 90 -60 90 {}
-T {VBX} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=VCMI dir=inout}
-L 4 -80 110 -60 110 {}
-T {VCMI} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=VSH dir=inout}
-L 4 -80 130 -60 130 {}
-T {VSH} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=VSL dir=inout}
-L 4 -80 150 -60 150 {}
-T {VSL} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=VDD dir=inout}
-L 4 -80 170 -60 170 {}
-T {VDD} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=VSS dir=inout}
-L 4 -80 190 -60 190 {}
-T {VSS} -55 184 0 0 0.15 0.15 {}
-T {@symname} 0 -30 0 0 0.2 0.2 {}
-T {@name} 0 -45 0 0 0.2 0.2 {}
+L 4 -100 -100 100 -100 {}
+L 4 100 -100 100 100 {}
+L 4 100 100 -100 100 {}
+L 4 -100 100 -100 -100 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=IBIAS dir=inout}
+L 4 -120 0 -100 0 {}
+T {IBIAS} -95 -6 0 0 0.15 0.15 {}
+B 5 117.5 -82.5 122.5 -77.5 {name=VBN dir=inout}
+L 4 100 -80 120 -80 {}
+T {VBN} 95 -86 0 1 0.15 0.15 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=VBN2 dir=inout}
+L 4 100 -60 120 -60 {}
+T {VBN2} 95 -66 0 1 0.15 0.15 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=VBA2 dir=inout}
+L 4 100 -40 120 -40 {}
+T {VBA2} 95 -46 0 1 0.15 0.15 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=VBX dir=inout}
+L 4 100 -20 120 -20 {}
+T {VBX} 95 -26 0 1 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=VCMI dir=inout}
+L 4 100 20 120 20 {}
+T {VCMI} 95 14 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=VSH dir=inout}
+L 4 100 60 120 60 {}
+T {VSH} 95 54 0 1 0.15 0.15 {}
+B 5 117.5 77.5 122.5 82.5 {name=VSL dir=inout}
+L 4 100 80 120 80 {}
+T {VSL} 95 74 0 1 0.15 0.15 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
+L 4 0 -120 0 -100 {}
+T {VDD} -10 -95 0 0 0.15 0.15 {}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
+L 4 0 100 0 120 {}
+T {VSS} -10 85 0 0 0.15 0.15 {}
+T {@symname} -20 -20 0 0 0.25 0.25 {}
+T {@name} 105 -120 0 0 0.2 0.2 {}

@@ -7,81 +7,81 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 490 60 490 {}
-L 4 -60 -10 -60 490 {}
-L 4 60 -10 60 490 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=CLK dir=inout}
-L 4 -80 10 -60 10 {}
-T {CLK} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=P1 dir=inout}
-L 4 -80 30 -60 30 {}
-T {P1} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=P1B dir=inout}
-L 4 -80 50 -60 50 {}
-T {P1B} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=P1D dir=inout}
-L 4 -80 70 -60 70 {}
-T {P1D} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=P1DB dir=inout}
-L 4 -80 90 -60 90 {}
-T {P1DB} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=P2 dir=inout}
-L 4 -80 110 -60 110 {}
-T {P2} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=P2B dir=inout}
-L 4 -80 130 -60 130 {}
-T {P2B} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=P2D dir=inout}
-L 4 -80 150 -60 150 {}
-T {P2D} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=P2DB dir=inout}
-L 4 -80 170 -60 170 {}
-T {P2DB} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=R1A dir=inout}
-L 4 -80 190 -60 190 {}
-T {R1A} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=R1AB dir=inout}
-L 4 -80 210 -60 210 {}
-T {R1AB} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=T1 dir=inout}
-L 4 -80 230 -60 230 {}
-T {T1} -55 224 0 0 0.15 0.15 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=T1B dir=inout}
-L 4 -80 250 -60 250 {}
-T {T1B} -55 244 0 0 0.15 0.15 {}
-B 5 -82.5 267.5 -77.5 272.5 {name=RST1B dir=inout}
-L 4 -80 270 -60 270 {}
-T {RST1B} -55 264 0 0 0.15 0.15 {}
-B 5 -82.5 287.5 -77.5 292.5 {name=E1 dir=inout}
-L 4 -80 290 -60 290 {}
-T {E1} -55 284 0 0 0.15 0.15 {}
-B 5 -82.5 307.5 -77.5 312.5 {name=E1B dir=inout}
-L 4 -80 310 -60 310 {}
-T {E1B} -55 304 0 0 0.15 0.15 {}
-B 5 -82.5 327.5 -77.5 332.5 {name=R2 dir=inout}
-L 4 -80 330 -60 330 {}
-T {R2} -55 324 0 0 0.15 0.15 {}
-B 5 -82.5 347.5 -77.5 352.5 {name=RST2B dir=inout}
-L 4 -80 350 -60 350 {}
-T {RST2B} -55 344 0 0 0.15 0.15 {}
-B 5 -82.5 367.5 -77.5 372.5 {name=E2 dir=inout}
-L 4 -80 370 -60 370 {}
-T {E2} -55 364 0 0 0.15 0.15 {}
-B 5 -82.5 387.5 -77.5 392.5 {name=E2B dir=inout}
-L 4 -80 390 -60 390 {}
-T {E2B} -55 384 0 0 0.15 0.15 {}
-B 5 -82.5 407.5 -77.5 412.5 {name=HOLD dir=inout}
-L 4 -80 410 -60 410 {}
-T {HOLD} -55 404 0 0 0.15 0.15 {}
-B 5 -82.5 427.5 -77.5 432.5 {name=HOLDB dir=inout}
-L 4 -80 430 -60 430 {}
-T {HOLDB} -55 424 0 0 0.15 0.15 {}
-B 5 -82.5 447.5 -77.5 452.5 {name=VDD dir=inout}
-L 4 -80 450 -60 450 {}
-T {VDD} -55 444 0 0 0.15 0.15 {}
-B 5 -82.5 467.5 -77.5 472.5 {name=VSS dir=inout}
-L 4 -80 470 -60 470 {}
-T {VSS} -55 464 0 0 0.15 0.15 {}
-T {@symname} 0 -30 0 0 0.2 0.2 {}
-T {@name} 0 -45 0 0 0.2 0.2 {}
+L 4 -80 -220 80 -220 {}
+L 4 -80 220 80 220 {}
+L 4 -80 -220 -80 220 {}
+L 4 80 -220 80 220 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=CLK dir=in}
+L 4 -100 0 -80 0 {}
+T {CLK} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 -202.5 102.5 -197.5 {name=P1 dir=out}
+L 4 80 -200 100 -200 {}
+T {P1} 75 -206 0 1 0.2 0.2 {}
+B 5 97.5 -182.5 102.5 -177.5 {name=P1B dir=out}
+L 4 80 -180 100 -180 {}
+T {P1B} 75 -186 0 1 0.2 0.2 {}
+B 5 97.5 -162.5 102.5 -157.5 {name=P1D dir=out}
+L 4 80 -160 100 -160 {}
+T {P1D} 75 -166 0 1 0.2 0.2 {}
+B 5 97.5 -142.5 102.5 -137.5 {name=P1DB dir=out}
+L 4 80 -140 100 -140 {}
+T {P1DB} 75 -146 0 1 0.2 0.2 {}
+B 5 97.5 -122.5 102.5 -117.5 {name=P2 dir=out}
+L 4 80 -120 100 -120 {}
+T {P2} 75 -126 0 1 0.2 0.2 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=P2B dir=out}
+L 4 80 -100 100 -100 {}
+T {P2B} 75 -106 0 1 0.2 0.2 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=P2D dir=out}
+L 4 80 -80 100 -80 {}
+T {P2D} 75 -86 0 1 0.2 0.2 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=P2DB dir=out}
+L 4 80 -60 100 -60 {}
+T {P2DB} 75 -66 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=R1A dir=out}
+L 4 80 -40 100 -40 {}
+T {R1A} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=R1AB dir=out}
+L 4 80 -20 100 -20 {}
+T {R1AB} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=T1 dir=out}
+L 4 80 0 100 0 {}
+T {T1} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=T1B dir=out}
+L 4 80 20 100 20 {}
+T {T1B} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=RST1B dir=out}
+L 4 80 40 100 40 {}
+T {RST1B} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=E1 dir=out}
+L 4 80 60 100 60 {}
+T {E1} 75 54 0 1 0.2 0.2 {}
+B 5 97.5 77.5 102.5 82.5 {name=E1B dir=out}
+L 4 80 80 100 80 {}
+T {E1B} 75 74 0 1 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=R2 dir=out}
+L 4 80 100 100 100 {}
+T {R2} 75 94 0 1 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=RST2B dir=out}
+L 4 80 120 100 120 {}
+T {RST2B} 75 114 0 1 0.2 0.2 {}
+B 5 97.5 137.5 102.5 142.5 {name=E2 dir=out}
+L 4 80 140 100 140 {}
+T {E2} 75 134 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=E2B dir=out}
+L 4 80 160 100 160 {}
+T {E2B} 75 154 0 1 0.2 0.2 {}
+B 5 97.5 177.5 102.5 182.5 {name=HOLD dir=out}
+L 4 80 180 100 180 {}
+T {HOLD} 75 174 0 1 0.2 0.2 {}
+B 5 97.5 197.5 102.5 202.5 {name=HOLDB dir=out}
+L 4 80 200 100 200 {}
+T {HOLDB} 75 194 0 1 0.2 0.2 {}
+B 5 -2.5 -242.5 2.5 -237.5 {name=VDD dir=inout}
+L 4 0 -240 0 -220 {}
+T {VDD} 5 -215 0 0 0.2 0.2 {}
+B 5 -2.5 237.5 2.5 242.5 {name=VSS dir=inout}
+L 4 0 220 0 240 {}
+T {VSS} 5 200 0 0 0.2 0.2 {}
+T {@symname} -75 -250 0 0 0.2 0.2 {}
+T {@name} -75 -265 0 0 0.2 0.2 {}

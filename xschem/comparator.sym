@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 170 60 170 {}
-L 4 -60 -10 -60 170 {}
-L 4 60 -10 60 170 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=INP dir=inout}
-L 4 -80 10 -60 10 {}
-T {INP} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=inout}
-L 4 -80 30 -60 30 {}
-T {INN} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=CK dir=inout}
-L 4 -80 50 -60 50 {}
-T {CK} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=D dir=inout}
-L 4 -80 70 -60 70 {}
-T {D} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=DB dir=inout}
-L 4 -80 90 -60 90 {}
-T {DB} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=DOUT dir=inout}
-L 4 -80 110 -60 110 {}
-T {DOUT} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=VDD dir=inout}
-L 4 -80 130 -60 130 {}
-T {VDD} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=VSS dir=inout}
-L 4 -80 150 -60 150 {}
-T {VSS} -55 144 0 0 0.15 0.15 {}
-T {@symname} 0 -30 0 0 0.2 0.2 {}
-T {@name} 0 -45 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=INP dir=in}
+L 4 -100 -40 -80 -40 {}
+T {INP} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=INN dir=in}
+L 4 -100 -20 -80 -20 {}
+T {INN} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=CK dir=in}
+L 4 -100 30 -80 30 {}
+T {CK} -75 24 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=D dir=out}
+L 4 80 -40 100 -40 {}
+T {D} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=DB dir=out}
+L 4 80 -20 100 -20 {}
+T {DB} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=DOUT dir=out}
+L 4 80 30 100 30 {}
+T {DOUT} 75 24 0 1 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+L 4 0 -80 0 -60 {}
+T {VDD} -10 -56 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+L 4 0 60 0 80 {}
+T {VSS} -10 42 0 0 0.2 0.2 {}
+T {@symname} -80 -85 0 0 0.25 0.25 {}
+T {@name} 10 64 0 0 0.25 0.25 {}

@@ -7,48 +7,48 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 270 60 270 {}
-L 4 -60 -10 -60 270 {}
-L 4 60 -10 60 270 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=INP dir=inout}
-L 4 -80 10 -60 10 {}
-T {INP} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=inout}
-L 4 -80 30 -60 30 {}
-T {INN} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=OUTP dir=inout}
-L 4 -80 50 -60 50 {}
-T {OUTP} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=OUTN dir=inout}
-L 4 -80 70 -60 70 {}
-T {OUTN} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=X dir=inout}
-L 4 -80 90 -60 90 {}
-T {X} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=EN dir=inout}
-L 4 -80 110 -60 110 {}
-T {EN} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=ENB dir=inout}
-L 4 -80 130 -60 130 {}
-T {ENB} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=RSTB dir=inout}
-L 4 -80 150 -60 150 {}
-T {RSTB} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=VBN dir=inout}
-L 4 -80 170 -60 170 {}
-T {VBN} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=VBA dir=inout}
-L 4 -80 190 -60 190 {}
-T {VBA} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=VBX dir=inout}
-L 4 -80 210 -60 210 {}
-T {VBX} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=VDD dir=inout}
-L 4 -80 230 -60 230 {}
-T {VDD} -55 224 0 0 0.15 0.15 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=VSS dir=inout}
-L 4 -80 250 -60 250 {}
-T {VSS} -55 244 0 0 0.15 0.15 {}
-T {@symname} 0 -30 0 0 0.2 0.2 {}
-T {@name} 0 -45 0 0 0.2 0.2 {}
+L 4 -100 -120 100 -120 {}
+L 4 100 -120 100 120 {}
+L 4 100 120 -100 120 {}
+L 4 -100 120 -100 -120 {}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=INP dir=inout}
+L 4 -120 -100 -100 -100 {}
+T {INP} -95 -106 0 0 0.15 0.15 {}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=INN dir=inout}
+L 4 -120 -80 -100 -80 {}
+T {INN} -95 -86 0 0 0.15 0.15 {}
+B 5 117.5 -102.5 122.5 -97.5 {name=OUTP dir=inout}
+L 4 100 -100 120 -100 {}
+T {OUTP} 95 -106 0 1 0.15 0.15 {}
+B 5 117.5 -82.5 122.5 -77.5 {name=OUTN dir=inout}
+L 4 100 -80 120 -80 {}
+T {OUTN} 95 -86 0 1 0.15 0.15 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=X dir=inout}
+L 4 100 -40 120 -40 {}
+T {X} 95 -46 0 1 0.15 0.15 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=EN dir=inout}
+L 4 -120 -40 -100 -40 {}
+T {EN} -95 -46 0 0 0.15 0.15 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=ENB dir=inout}
+L 4 -120 -20 -100 -20 {}
+T {ENB} -95 -26 0 0 0.15 0.15 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=RSTB dir=inout}
+L 4 -120 0 -100 0 {}
+T {RSTB} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=VBN dir=inout}
+L 4 -120 40 -100 40 {}
+T {VBN} -95 34 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=VBA dir=inout}
+L 4 -120 60 -100 60 {}
+T {VBA} -95 54 0 0 0.15 0.15 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VBX dir=inout}
+L 4 -120 80 -100 80 {}
+T {VBX} -95 74 0 0 0.15 0.15 {}
+B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
+L 4 0 -140 0 -120 {}
+T {VDD} -10 -115 0 0 0.15 0.15 {}
+B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
+L 4 0 120 0 140 {}
+T {VSS} -10 105 0 0 0.15 0.15 {}
+T {@symname} -30 -20 0 0 0.25 0.25 {}
+T {@name} 105 -140 0 0 0.2 0.2 {}

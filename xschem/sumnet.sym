@@ -7,66 +7,66 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 390 60 390 {}
-L 4 -60 -10 -60 390 {}
-L 4 60 -10 60 390 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=INP dir=inout}
-L 4 -80 10 -60 10 {}
-T {INP} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=inout}
-L 4 -80 30 -60 30 {}
-T {INN} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=X1P dir=inout}
-L 4 -80 50 -60 50 {}
-T {X1P} -55 44 0 0 0.15 0.15 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=X1N dir=inout}
-L 4 -80 70 -60 70 {}
-T {X1N} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=X2P dir=inout}
-L 4 -80 90 -60 90 {}
-T {X2P} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=X2N dir=inout}
-L 4 -80 110 -60 110 {}
-T {X2N} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=SUMP dir=inout}
-L 4 -80 130 -60 130 {}
-T {SUMP} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=SUMN dir=inout}
-L 4 -80 150 -60 150 {}
-T {SUMN} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=VCM dir=inout}
-L 4 -80 170 -60 170 {}
-T {VCM} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=P1 dir=inout}
-L 4 -80 190 -60 190 {}
-T {P1} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=P1B dir=inout}
-L 4 -80 210 -60 210 {}
-T {P1B} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=P1D dir=inout}
-L 4 -80 230 -60 230 {}
-T {P1D} -55 224 0 0 0.15 0.15 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=P1DB dir=inout}
-L 4 -80 250 -60 250 {}
-T {P1DB} -55 244 0 0 0.15 0.15 {}
-B 5 -82.5 267.5 -77.5 272.5 {name=T1 dir=inout}
-L 4 -80 270 -60 270 {}
-T {T1} -55 264 0 0 0.15 0.15 {}
-B 5 -82.5 287.5 -77.5 292.5 {name=T1B dir=inout}
-L 4 -80 290 -60 290 {}
-T {T1B} -55 284 0 0 0.15 0.15 {}
-B 5 -82.5 307.5 -77.5 312.5 {name=R1A dir=inout}
-L 4 -80 310 -60 310 {}
-T {R1A} -55 304 0 0 0.15 0.15 {}
-B 5 -82.5 327.5 -77.5 332.5 {name=R1AB dir=inout}
-L 4 -80 330 -60 330 {}
-T {R1AB} -55 324 0 0 0.15 0.15 {}
-B 5 -82.5 347.5 -77.5 352.5 {name=VDD dir=inout}
-L 4 -80 350 -60 350 {}
-T {VDD} -55 344 0 0 0.15 0.15 {}
-B 5 -82.5 367.5 -77.5 372.5 {name=VSS dir=inout}
-L 4 -80 370 -60 370 {}
-T {VSS} -55 364 0 0 0.15 0.15 {}
-T {@symname} 0 -30 0 0 0.2 0.2 {}
-T {@name} 0 -45 0 0 0.2 0.2 {}
+L 4 -80 -160 80 -160 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -160 -80 180 {}
+L 4 80 -160 80 180 {}
+B 5 -102.5 -142.5 -97.5 -137.5 {name=INP dir=in}
+L 4 -100 -140 -80 -140 {}
+T {INP} -75 -146 0 0 0.2 0.2 {}
+B 5 -102.5 -122.5 -97.5 -117.5 {name=INN dir=in}
+L 4 -100 -120 -80 -120 {}
+T {INN} -75 -126 0 0 0.2 0.2 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=X1P dir=in}
+L 4 -100 -100 -80 -100 {}
+T {X1P} -75 -106 0 0 0.2 0.2 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=X1N dir=in}
+L 4 -100 -80 -80 -80 {}
+T {X1N} -75 -86 0 0 0.2 0.2 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=X2P dir=in}
+L 4 -100 -60 -80 -60 {}
+T {X2P} -75 -66 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=X2N dir=in}
+L 4 -100 -40 -80 -40 {}
+T {X2N} -75 -46 0 0 0.2 0.2 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=SUMP dir=out}
+L 4 80 -100 100 -100 {}
+T {SUMP} 75 -106 0 1 0.2 0.2 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=SUMN dir=out}
+L 4 80 -80 100 -80 {}
+T {SUMN} 75 -86 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VCM dir=in}
+L 4 -100 0 -80 0 {}
+T {VCM} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=P1 dir=in}
+L 4 -100 20 -80 20 {}
+T {P1} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=P1B dir=in}
+L 4 -100 40 -80 40 {}
+T {P1B} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=P1D dir=in}
+L 4 -100 60 -80 60 {}
+T {P1D} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=P1DB dir=in}
+L 4 -100 80 -80 80 {}
+T {P1DB} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=T1 dir=in}
+L 4 -100 100 -80 100 {}
+T {T1} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=T1B dir=in}
+L 4 -100 120 -80 120 {}
+T {T1B} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=R1A dir=in}
+L 4 -100 140 -80 140 {}
+T {R1A} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=R1AB dir=in}
+L 4 -100 160 -80 160 {}
+T {R1AB} -75 154 0 0 0.2 0.2 {}
+B 5 -2.5 -182.5 2.5 -177.5 {name=VDD dir=inout}
+L 4 0 -180 0 -160 {}
+T {VDD} -10 -156 0 0 0.2 0.2 {}
+B 5 -2.5 197.5 2.5 202.5 {name=VSS dir=inout}
+L 4 0 180 0 200 {}
+T {VSS} -10 162 0 0 0.2 0.2 {}
+T {@symname} -80 -185 0 0 0.25 0.25 {}
+T {@name} 10 184 0 0 0.25 0.25 {}

@@ -35,8 +35,8 @@ XM12 HC HC HC2 VSS sg13_lv_nmos w=8u l=1u ng=4 ; local clamp, ends near VCMI aft
 XM13 HC2 HC2 VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 
 * wire estimates
-XC30 AP VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
-XC31 AN VSS cap_cmim w=3.6u l=3.6u ; wire estimate 20 fF
-XC32 OUTP VSS cap_cmim w=4.5u l=4.5u ; wire estimate 30 fF
-XC33 OUTN VSS cap_cmim w=4.5u l=4.5u ; wire estimate 30 fF
+CWIRE1 AP VSS 20f ; wire estimate
+CWIRE2 AN VSS 20f ; wire estimate
+CWIRE3 OUTP VSS 30f ; wire estimate
+CWIRE4 OUTN VSS 30f ; wire estimate
 .ends
