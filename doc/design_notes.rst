@@ -112,6 +112,11 @@ Corner and mismatch runs (open)
    follows the trim while the servo ramps; starting the trim at its settled level during the
    hold is the fix to try. These rows stand in ``signoff/pending``.
 
+   In the sign-off run after the pin capacitance and the drawn schematics, ISS read -0.16 to
+   0.10 uA in all fifteen step runs, so every tt sample now shows the dead zone in its gain
+   (8 to 53 % low) while it still settles to 0.055 to 0.093 %. The servo keeps trimming ISS to
+   its floor, which is the fault that the ``cmservo`` cell is to remove.
+
 Clock generator
 ---------------
 
@@ -249,10 +254,12 @@ Timestep too small
 
    The ``dc`` and ``startup`` decks keep Gear with ``reltol=1e-4``, because it is the only
    setting whose 160-cycle tt runs have finished in every sign-off run so far, and those runs
-   gate the sign-off. It costs about five times the CPU budget. The step decks use damped
-   trapezoidal integration with a 0.1 fF shunt on every node
-   (``.options rshunt=1e9 xmu=0.3 cshunt=1e-16``). Stops that are left show as failed runs in
-   the sign-off report and in ``signoff/pending``.
+   gate the sign-off. The step decks use damped trapezoidal integration with a 0.1 fF shunt on
+   every node (``.options rshunt=1e9 xmu=0.3 cshunt=1e-16``). In the sign-off run on a clean
+   clone with these settings, 28 of 30 runs finished. The ``dc`` run at ff_hot (-0.5 FS)
+   stopped at 21.8 us, and the ``int2_step`` run at ss_cold at 5.7 us. The ``dc`` runs took 2013
+   to 2245 s of CPU each, about three times their budget, and the whole sign-off about 280 CPU
+   minutes. The stops and the budget stand in ``signoff/pending``.
 
 Tolerance check of the step deck
    The ``int1_step`` deck was rerun at tt without mismatch with tighter settings. Its figures

@@ -31,31 +31,34 @@ target. A passive network sums the input and both integrator outputs onto a Stro
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone (the CI
-run of the commit that added the Gear settings for the long decks), on the schematic. The
-step-bench rows carry five mismatch samples at each corner.
+run of the commit that drew the leaf schematics and gave every bench pin its capacitance), on
+the schematic. The step-bench rows carry five mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.051 to 0.115 % | 24 to 57 % | 2.0 to 2.1 % (two samples stopped) | open |
-| int1_gain_error (ss_cold) | 2.5 % | 0.07 to 46 % | 32 to 126 % | 57 to 68 % | open |
-| int1_cm_drop | 60 mV | 26 to 47 mV | 109 to 186 mV | 21 to 22 mV | open |
-| int1_overshoot | 5 % | 0.12 to 1.06 % | 0.47 to 5.2 % | 2.5 to 2.8 % | open |
-| int2_overshoot | 5 % | 0.09 % | no measurable step | run stopped | open |
-| startup | 8 cycles | 16 cycles (X of the first integrator follows the servo trim) | run stopped | 16 cycles | open |
+| int1_settling | 0.1 % | 0.055 to 0.093 % | 35 to 92 % | 1.8 to 2.2 % | open |
+| int1_gain_error (ss_cold) | 2.5 % | 8.3 to 53 % | 66 to 108 % | 77 to 91 % | open |
+| int1_cm_drop | 60 mV | 21 to 31 mV | 99 to 134 mV | 6.2 to 12.7 mV | open |
+| int1_overshoot | 5 % | 0.61 to 2.3 % | 0.32 to 10.2 % | 4.5 to 12.5 % | open |
+| int2_overshoot | 5 % | 0.12 % | run stopped at 5.7 us | 1.4 % | open |
+| startup | 8 cycles | 18 cycles | 8 cycles | 16 cycles | open |
 | noise (70 C, estimate) | 25 uV | 17.9 uV | 18.0 uV | 19.4 uV | met |
-| dc_error_tt, dc_error | 2 % | 0.05 % (+0.25), 0.0 % (-0.5) | 2.5 % (+0.25), 11.4 % (-0.5) | both runs stopped | dc_error_tt met, dc_error open |
-| power (tt) | 60 uW | 32.1 uW | 26.5 uW | 31.5 to 38.8 uW (partial runs) | met |
+| dc_error_tt, dc_error | 2 % | 0.05 % (+0.25), 0.0 % (-0.5) | 2.0 % (+0.25), 5.1 % (-0.5) | 0.19 % (+0.25), -0.5 run stopped at 21.8 us | dc_error_tt met, dc_error open |
+| power (tt) | 60 uW | 32.0 uW | 26.4 uW | 38.5 uW | met |
 
-At tt the first integrator settles to 0.05 to 0.08 % with a gain within 0.2 % in the samples
-whose net tail current stays positive. The samples and corners where it does not show the dead
-zone of a non-positive ISS, and at ss_cold the amplifier does not settle within e1. "Run
-stopped" means that ngspice ended the transient with ``timestep too small`` (see the design
-notes). At ff_hot the noise fixture freezes the first amplifier with no net tail current
-(1 uS of transconductance), so its amplifier term there is not a valid estimate.
+The first integrator sits in the dead zone of a non-positive net tail current in almost every
+step run: ISS reads -0.14 to -0.02 uA at tt, -0.03 to 0.10 uA at ss_cold and -0.16 to -0.13 uA
+at ff_hot, because its servo trims ISS to its floor. At tt it still settles within the limit,
+but its gain is 8 to 53 % low, and at ss_cold it does not settle within e1. "Run stopped" means
+that ngspice ended the transient with `timestep too small` (see the design notes). At ff_hot
+the noise fixture freezes the first amplifier with no net tail current (0.8 uS of
+transconductance), so its amplifier term there is not a valid estimate.
 
-The 160-cycle `dc` deck took 3685 to 3719 s of CPU (about 62 minutes) at ss_cold with Gear
-integration in that run, against a plan of 10 minutes; the two ff_hot runs stopped after 18 and
-37 minutes, and the tt runs took 3884 to 3912 s.
+The slowest runs of that sign-off were the 160-cycle `dc` deck with Gear integration and
+reltol 1e-4: 2013 and 2022 s of CPU at ss_cold (against a budget of 12 minutes), 2167 and
+2235 s at tt and 2245 s at ff_hot. The 40-cycle `startup` runs took 513 to 576 s and the step
+runs 189 to 235 s each. The whole sign-off took about 280 CPU minutes and 40 minutes on
+8 cores, against the specification's 150 CPU minutes.
 
 ## Verification
 
