@@ -117,6 +117,13 @@ Corner and mismatch runs (open)
    (8 to 53 % low) while it still settles to 0.055 to 0.093 %. The servo keeps trimming ISS to
    its floor, which is the fault that the ``cmservo`` cell is to remove.
 
+   To check that it is the servo and not the window, the fixed branch reference (XM31) was
+   narrowed from 1.9 to 1.8 um, which lowers the branch current by about 1.3 uA and should raise
+   the whole ISS window by as much. In ``int1_step`` runs of two samples at each corner, ISS still
+   read -0.11 to -0.08 uA at tt, 0.09 to 0.16 uA at ss_cold and -0.21 to -0.14 uA at ff_hot, with
+   the same dead-zone gain. The servo drives ISS to near zero wherever its window sits, so the
+   reference was left at 1.9 um.
+
 Clock generator
 ---------------
 
@@ -247,6 +254,11 @@ Timestep too small
    came while the r1a timer's RC ramp crossed the threshold of its sense inverter, in steps of
    0.125 to 0.25 ns. Every saved stop sits on a slow ramp into kit logic or just after a clock
    edge, and none was removed by a solver setting at every corner.
+
+   A diagnostic run with the MOS contact resistance (``rint``) set to zero in a copy of the
+   kit's models, which removes an internal node of every transistor, moved the stops (ff_hot,
+   +0.25 FS, from 4.82 to 10.70 us, and ss_cold, -0.5 FS, to 15.73 us) but did not remove
+   them. The project keeps the kit's models as they are.
 
    The reset of the hold counter now passes two more inverters, so the flip-flops see a square
    edge. The RC timers of the clock generator remain, and their replacement belongs to its
