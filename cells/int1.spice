@@ -128,8 +128,8 @@ XC8 VT VSS cap_cmim w=36u l=36u ; 2 pF trim store, steps of about 0.5 uA in ISS
 XM30 VT HOLD VBN VSS sg13_lv_nmos w=0.5u l=0.13u ; hold starts the trim at one unit of the reference
 
 * speed-branch reference with its trim
-* The trim can add at most 0.1 uA to the reference, so however the servo decides, ISS stays
-* between about 0.6 and 2.6 uA at tt and the integrator never reaches its dead zone.
+* The trim can add at most 0.1 uA to the reference, which moves ISS over about 2 uA. The
+* servo still settles ISS near zero, see the design notes.
 XM31 VBA VBN VSS VSS sg13_lv_nmos w=1.9u l=1u ; 1.25 uA fixed at its 0.7 V drain, ISS near 2.6 uA without trim
 XM54 VBA VT TT VSS sg13_lv_nmos w=2u l=1u ; trim switch, set by the servo
 XM55 TT VBN VSS VSS sg13_lv_nmos w=0.5u l=4u ; limits the trim to 0.1 uA, 1 uA of IA per branch
