@@ -114,8 +114,8 @@ Corner and mismatch runs (open)
 
    In the sign-off run after the pin capacitance and the drawn schematics, ISS read -0.16 to
    0.10 uA in all fifteen step runs, so every tt sample now shows the dead zone in its gain
-   (8 to 53 % low) while it still settles to 0.055 to 0.093 %. The servo keeps trimming ISS to
-   its floor, which is the fault that the ``cmservo`` cell is to remove.
+   (8 to 53 % low) while it still settles to 0.055 to 0.093 %. The servo keeps driving ISS to
+   near zero, which is the fault that the ``cmservo`` cell is to remove.
 
    To check that it is the servo and not the window, the fixed branch reference (XM31) was
    narrowed from 1.9 to 1.8 um, which lowers the branch current by about 1.3 uA and should raise
@@ -269,9 +269,9 @@ Timestep too small
    gate the sign-off. The step decks use damped trapezoidal integration with a 0.1 fF shunt on
    every node (``.options rshunt=1e9 xmu=0.3 cshunt=1e-16``). In the sign-off run on a clean
    clone with these settings, 28 of 30 runs finished. The ``dc`` run at ff_hot (-0.5 FS)
-   stopped at 21.8 us, and the ``int2_step`` run at ss_cold at 5.7 us. The ``dc`` runs took 2013
-   to 2245 s of CPU each, about three times their budget, and the whole sign-off about 280 CPU
-   minutes. The stops and the budget stand in ``signoff/pending``.
+   stopped at 21.8 us, and the ``int2_step`` run at ss_cold at 5.7 us. The ``dc`` runs took 1709
+   to 1898 s of CPU each, between two and three times their budget, and the whole sign-off
+   about 236 CPU minutes. The stops and the budget stand in ``signoff/pending``.
 
 Tolerance check of the step deck
    The ``int1_step`` deck was rerun at tt without mismatch with tighter settings. Its figures

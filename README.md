@@ -48,17 +48,18 @@ the schematic. The step-bench rows carry five mismatch samples at each corner.
 
 The first integrator sits in the dead zone of a non-positive net tail current in almost every
 step run: ISS reads -0.14 to -0.02 uA at tt, -0.03 to 0.10 uA at ss_cold and -0.16 to -0.13 uA
-at ff_hot, because its servo trims ISS to its floor. At tt it still settles within the limit,
+at ff_hot, because its servo drives ISS to near zero. At tt it still settles within the limit,
 but its gain is 8 to 53 % low, and at ss_cold it does not settle within e1. "Run stopped" means
 that ngspice ended the transient with `timestep too small` (see the design notes). At ff_hot
 the noise fixture freezes the first amplifier with no net tail current (0.8 uS of
 transconductance), so its amplifier term there is not a valid estimate.
 
-The slowest runs of that sign-off were the 160-cycle `dc` deck with Gear integration and
-reltol 1e-4: 2013 and 2022 s of CPU at ss_cold (against a budget of 12 minutes), 2167 and
-2235 s at tt and 2245 s at ff_hot. The 40-cycle `startup` runs took 513 to 576 s and the step
-runs 189 to 235 s each. The whole sign-off took about 280 CPU minutes and 40 minutes on
-8 cores, against the specification's 150 CPU minutes.
+The slowest runs of the sign-off on a clean clone of the commit that matched the servo comment
+to these runs were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1709 and
+1724 s of CPU at ss_cold (against a budget of 12 minutes), 1840 and 1857 s at tt and 1898 s at
+ff_hot. The 40-cycle `startup` runs took 427 to 473 s and the step runs 165 to 189 s each. The
+whole sign-off took about 236 CPU minutes and 32 minutes on 8 cores, against the
+specification's 150 CPU minutes. Its row figures equal those above.
 
 ## Verification
 
