@@ -11,24 +11,28 @@ vss VSS 0 0
 vclk CLKS 0 pulse(0 {vdd} 2.05u 1n 1n {period/2-1n} {period})
 rclk CLKS CLK 100
 ibias VDD IBIAS 1u
+cclk CLK 0 0.2p
+cibias IBIAS 0 1p
 
 * reference and input through their source impedance
 vrefp REFPS 0 {vcm+vref/2}
 vrefn REFNS 0 {vcm-vref/2}
 rrefp REFPS VREFP 100
 rrefn REFNS VREFN 100
+crefp VREFP 0 0.2p
+crefn VREFN 0 0.2p
 vinp INPS 0 {vcm+dcin*vref/2}
 vinn INNS 0 {vcm-dcin*vref/2}
 rinp INPS INP 1k
 rinn INNS INN 1k
+cinp INP 0 0.2p
+cinn INN 0 0.2p
 cdout DOUT 0 100f
 
 XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
 
-.include pins.inc
-
-* Use Gear with reltol 1e-4, because every faster setting stopped some 160-cycle runs
-* after a clock edge
+* Gear with reltol 1e-4 is the only setting whose 160-cycle runs have finished at tt in every
+* sign-off run so far, and the tt runs gate the sign-off. Faster settings stopped at clock edges.
 .options rshunt=1e9 method=gear reltol=1e-4
 
 .control

@@ -8,6 +8,8 @@ vdd VDD 0 pwl(0 0 2u {vdd})
 vss VSS 0 0
 rclk CLKS CLK 100
 ibias VDD IBIAS 1u
+cclk CLK 0 0.2p
+cibias IBIAS 0 1p
 XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB R1A R1AB T1 T1B RST1B E1 E1B R2 RST2B E2 E2B HOLD HOLDB VDD VSS clkgen
 XBIAS IBIAS VBN VBN2 VBA2 VBX VCMI VSH VSL VDD VSS bias
 
@@ -18,10 +20,14 @@ vrefp REFPS 0 {vcm+vref/2}
 vrefn REFNS 0 {vcm-vref/2}
 rrefp REFPS VREFP 100
 rrefn REFNS VREFN 100
+crefp VREFP 0 0.2p
+crefn VREFN 0 0.2p
 vinp INPS 0 {vcm}
 vinn INNS 0 {vcm}
 rinp INPS INP 1k
 rinn INNS INN 1k
+cinp INP 0 0.2p
+cinn INN 0 0.2p
 vd DS 0 pulse(0 {vdd} {period/2+3n} 1n 1n {period-2n} {2*period})
 vdb DBS 0 pulse({vdd} 0 {period/2+3n} 1n 1n {period-2n} {2*period})
 rd DS D 100
@@ -35,8 +41,6 @@ XINT1 INP INN VREFP VREFN D DB X2P X2N Y1P Y1N XB1 VCMI VSH VSL VBN VBX P1 P1B P
 XSUM INP INN X1P X1N X2P X2N SUMP SUMN VCMI P1 P1B P1D P1DB T1 T1B R1A R1AB VDD VSS sumnet
 XCMP SUMP SUMN R1A DQ DQB DOUT VDD VSS comparator
 cdout DOUT 0 100f
-
-.include pins.inc
 
 * Damp the trapezoidal rule and give every node 0.1 fF. With reltol cut to 1e-4 the step
 * figures moved by less than a tenth of their limits at tt.

@@ -11,21 +11,25 @@ vss VSS 0 0
 vclk CLKS 0 pulse(0 {vdd} 2.05u 1n 1n {period/2-1n} {period})
 rclk CLKS CLK 100
 ibias VDD IBIAS 1u
+cclk CLK 0 0.2p
+cibias IBIAS 0 1p
 
 * reference and a zero input through their source impedance
 vrefp REFPS 0 {vcm+vref/2}
 vrefn REFNS 0 {vcm-vref/2}
 rrefp REFPS VREFP 100
 rrefn REFNS VREFN 100
+crefp VREFP 0 0.2p
+crefn VREFN 0 0.2p
 vinp INPS 0 {vcm}
 vinn INNS 0 {vcm}
 rinp INPS INP 1k
 rinn INNS INN 1k
+cinp INP 0 0.2p
+cinn INN 0 0.2p
 cdout DOUT 0 100f
 
 XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
-
-.include pins.inc
 
 * Gear with reltol 1e-4, as in the dc deck, because faster settings stopped the long runs at
 * clock edges

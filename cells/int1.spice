@@ -138,8 +138,8 @@ XC9 VDD VBA cap_cmim w=26u l=26u ; 1 pF keeps VBA recovering within 30 ns of eac
 XC53 E1 VBA cap_cmim w=3.6u l=3.6u ; 20 fF cancels most of that kick
 
 * wire estimates
-CWIRE1 AP VSS 20f
-CWIRE2 AN VSS 20f
-CWIRE3 OUTP VSS 30f
-CWIRE4 OUTN VSS 30f
+CWIRE1 AP VSS 20f ; wire estimate
+CWIRE2 AN VSS 20f ; wire estimate
+CWIRE3 OUTP VSS 30f ; wire estimate
+CWIRE4 OUTN VSS 30f ; wire estimate
 .ends

@@ -35,8 +35,8 @@ XM12 HC HC HC2 VSS sg13_lv_nmos w=8u l=1u ng=4 ; local clamp, ends near VCMI aft
 XM13 HC2 HC2 VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 
 * wire estimates
-CWIRE1 AP VSS 20f
-CWIRE2 AN VSS 20f
-CWIRE3 OUTP VSS 30f
-CWIRE4 OUTN VSS 30f
+CWIRE1 AP VSS 20f ; wire estimate
+CWIRE2 AN VSS 20f ; wire estimate
+CWIRE3 OUTP VSS 30f ; wire estimate
+CWIRE4 OUTN VSS 30f ; wire estimate
 .ends
