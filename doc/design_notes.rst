@@ -273,6 +273,13 @@ Timestep too small
    to 1898 s of CPU each, between two and three times their budget, and the whole sign-off
    about 236 CPU minutes. The stops and the budget stand in ``signoff/pending``.
 
+   The stops depend on the order of the deck's lines. Moving the six pin capacitors of each
+   deck into one shared include, after the circuit instead of beside their sources, changed no
+   element value, yet the tt ``dc`` run at -0.5 FS then stopped at 23.4 us, and the sign-off
+   failed on ``dc_error_tt``. The capacitors went back beside their sources, where the same
+   runs had finished in two clean-clone sign-offs with the same figures, and they stay written
+   out in each deck until the stops are removed at their cause.
+
 Tolerance check of the step deck
    The ``int1_step`` deck was rerun at tt without mismatch with tighter settings. Its figures
    moved by less than a tenth of each limit (0.01 % settling, 0.25 % gain, 6 mV drop, 0.5 %
