@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := dynamp bias sumnet comparator clkgen
+LEAVES := dynamp cmservo bias sumnet comparator clkgen
 LEVELS := int1 int2
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=cells/%.spice)
 

@@ -12,9 +12,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from dsm.measure import (  # noqa: E402
     FINAL_LEAD, INPUT_LEAD, cm_drop_mv, differential, enable_pulses, fit_leak_and_gain,
-    logic_levels, overshoot_pct, release_rise_mv, settling_error_pct, stretched_pulses)
+    held_change_mv, logic_levels, overshoot_pct, release_rise_mv, settling_error_pct,
+    start_transient_mv, stretched_pulses)
 from dsm.waves import (  # noqa: E402
-    WaveformError, environment_path, environment_value, read_wrdata, sample)
+    WaveformError, crossings, environment_path, environment_value, read_wrdata, sample)
 
 
 def parse_arguments(argv):
@@ -32,12 +33,17 @@ def parse_arguments(argv):
     parser.add_argument("--vref-env", action="store_true")
     parser.add_argument("--x2p")
     parser.add_argument("--x2n")
+    parser.add_argument("--reset", help="reset, low while the outputs are held at VDD")
+    parser.add_argument("--final-lead", type=float, default=FINAL_LEAD * 1e9,
+                        help="ns before the enable ends where the transfer is read")
     parser.add_argument("--prefix", default="")
     arguments = parser.parse_args(argv)
 
     # Reject incomplete option sets
     if arguments.stretched < 0 or arguments.skip < 0:
         parser.error("--stretched and --skip must not be negative")
+    if not 0 < arguments.final_lead < 50:
+        parser.error("--final-lead must lie between 0 and 50 ns")
     fit_options = [arguments.inp, arguments.inn, arguments.d, arguments.x2p, arguments.x2n]
     if arguments.ratio is None and (any(fit_options) or arguments.vref_env):
         parser.error("--inp, --inn, --d, --vref-env, --x2p and --x2n need --ratio")
@@ -55,7 +61,7 @@ def gain_fit_figures(arguments, waves, rises, falls, selected, vd_wave, vdd):
 
     # Read the transfer of every selected pulse
     pulses = np.nonzero(selected)[0]
-    vo = sample(*vd_wave, falls[pulses] - FINAL_LEAD)
+    vo = sample(*vd_wave, falls[pulses] - arguments.final_lead * 1e-9)
     t_in, vin, _ = differential(waves[arguments.inp], waves[arguments.inn])
     dv = sample(t_in, vin, rises[pulses] - INPUT_LEAD)
     if arguments.d:
@@ -82,7 +88,7 @@ def step_figures(arguments):
     path = os.path.join(environment_path("SIGNOFF_DIR"), arguments.file)
     names = [arguments.enable, arguments.outp, arguments.outn]
     names += [name for name in (arguments.inp, arguments.inn, arguments.d,
-                                arguments.x2p, arguments.x2n) if name]
+                                arguments.x2p, arguments.x2n, arguments.reset) if name]
     waves = read_wrdata(path, names)
 
     # Find and classify the enable pulses
@@ -90,15 +96,16 @@ def step_figures(arguments):
     stretched, median_width = stretched_pulses(rises, falls, arguments.stretched)
     t, vd, cm = differential(waves[arguments.outp], waves[arguments.outn])
     vd_wave, cm_wave = (t, vd), (t, cm)
+    lead = arguments.final_lead * 1e-9
     figures = {}
 
     # Measure the stretched steps
     if arguments.stretched:
         steps = np.nonzero(stretched)[0]
         figures["settling_pct"] = max(
-            settling_error_pct(vd_wave, rises[n], falls[n], median_width) for n in steps)
+            settling_error_pct(vd_wave, rises[n], falls[n], median_width, lead) for n in steps)
         figures["overshoot_pct"] = max(
-            overshoot_pct(vd_wave, rises[n], falls[n]) for n in steps)
+            overshoot_pct(vd_wave, rises[n], falls[n], lead) for n in steps)
 
     # Measure common mode over normal pulses
     selected = ~stretched & (np.arange(len(rises)) >= arguments.skip)
@@ -107,7 +114,24 @@ def step_figures(arguments):
             f"no normal enable pulse after the first {arguments.skip} "
             f"({len(rises)} pulses in the record)")
     figures["cm_drop_mv"] = max(
-        cm_drop_mv(cm_wave, rises[n], falls[n]) for n in np.nonzero(selected)[0])
+        cm_drop_mv(cm_wave, rises[n], falls[n], lead) for n in np.nonzero(selected)[0])
+
+    # Measure the start of every normal pulse
+    figures["start_transient_mv"] = max(
+        start_transient_mv(vd_wave, cm_wave, rises[n]) for n in np.nonzero(selected)[0])
+
+    # Measure the held output from each enable end to the next reset
+    if arguments.reset:
+        reset_t, reset_v = waves[arguments.reset]
+        resets = crossings(reset_t, reset_v, vdd / 2, "fall")
+        changes = []
+        for n in np.nonzero(np.arange(len(rises)) >= arguments.skip)[0]:
+            later = resets[resets > falls[n]]
+            if len(later):
+                changes.append(held_change_mv(vd_wave, falls[n], float(later[0])))
+        if not changes:
+            raise WaveformError(f"no reset of {arguments.reset} after an enable end")
+        figures["held_change_mv"] = max(changes)
 
     # Measure the release of every pulse
     figures["release_rise_mv"] = max(

@@ -1,8 +1,15 @@
 * First integrator
-.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSH VSL VBN VBX P1 P1B P1D P1DB P2 T1 T1B RST1B E1 E1B HOLD HOLDB VDD VSS
+.subckt int1 INP INN VREFP VREFN D DB X2P X2N OUTP OUTN X VCMI VSH VSL VBT VBA VBX P1 P1B P1D P1DB P2 P2B T1 T1B R1A RST1B E1 E1B DMP1B HOLD HOLDB TRIM VDD VSS
 
-* amplifier
-XA AP AN OUTP OUTN X E1 E1B RST1B VBN VBA VBX VDD VSS dynamp
+* amplifier, its branches dumped through the reset and its tail on from r1b
+* The output reset and the branch dump end together, just after the branches enter the
+* cascode nodes, so no output is released while the tail draws on it alone.
+XA AP AN OUTP OUTN X TEN E1B RDB RDB VBT VBA VBX VDD VSS dynamp
+X9 TEN DMP1B E1B VDD VSS sg13g2_nand2_1
+X11 RD RST1B DMP1B VDD VSS sg13g2_nand2_1
+X12 RDB RD VDD VSS sg13g2_inv_1
+X10 TENB TEN VDD VSS sg13g2_inv_1
+XC54 TENB VBT cap_cmim w=4.5u l=4.5u ; 30 fF takes back the charge that the tail drain swing kicks into its gate line
 
 * integrating capacitors
 XC10 AP OUTN cap_cmim w=31.6u l=31.6u ; CI1 24 pF as 16 units of 1.5 pF, c1 = 1/16
@@ -49,10 +56,14 @@ XM3 BN P1D INP VSS sg13_lv_nmos w=4u l=0.13u
 XM4 BN P1DB INP VDD sg13_lv_pmos w=8u l=0.13u
 XM5 TP P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u ; top plates released first
 XM6 TN P1 VCMI VSS sg13_lv_nmos w=2u l=0.13u
+XM56 TP P1B VCMI VDD sg13_lv_pmos w=4u l=0.13u ; at ss_cold VCMI sits at 0.6 V, where an NMOS alone barely conducts
+XM57 TN P1B VCMI VDD sg13_lv_pmos w=4u l=0.13u
 
 * transfer in p2
 XM7 TP P2 AP VSS sg13_lv_nmos w=4u l=0.13u ; part of the 2.2 kOhm transfer path
 XM8 TN P2 AN VSS sg13_lv_nmos w=4u l=0.13u
+XM58 TP P2B AP VDD sg13_lv_pmos w=8u l=0.13u ; the inputs rise with the output reset to 0.65 V at ss_cold, where the NMOS is off
+XM59 TN P2B AN VDD sg13_lv_pmos w=8u l=0.13u
 
 * reference selection from the decision
 X1 DTB D T1 VDD VSS sg13g2_nand2_1
@@ -77,9 +88,13 @@ XM17 GP P1DB X2P VDD sg13_lv_pmos w=1u l=0.13u ; second integrator output sits n
 XM18 GN P1DB X2N VDD sg13_lv_pmos w=1u l=0.13u
 XM19 GTP P1 VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
 XM20 GTN P1 VCMI VSS sg13_lv_nmos w=0.5u l=0.13u
+XM60 GTP P1B VCMI VDD sg13_lv_pmos w=1u l=0.13u
+XM61 GTN P1B VCMI VDD sg13_lv_pmos w=1u l=0.13u
 XM21 GP T1B GN VDD sg13_lv_pmos w=1u l=0.13u ; shorted plates move the differential charge only
 XM22 GTP P2 AP VSS sg13_lv_nmos w=0.5u l=0.13u
 XM23 GTN P2 AN VSS sg13_lv_nmos w=0.5u l=0.13u
+XM62 GTP P2B AP VDD sg13_lv_pmos w=1u l=0.13u
+XM63 GTN P2B AN VDD sg13_lv_pmos w=1u l=0.13u
 
 * power-on hold of the inputs
 XM24 AP HOLD HC VSS sg13_lv_nmos w=4u l=0.13u
@@ -89,53 +104,13 @@ XM36 AN HOLDB HC VDD sg13_lv_pmos w=8u l=0.13u
 XM37 HC HC HC2 VSS sg13_lv_nmos w=48u l=1u ng=24 ; local clamp sinks the ramp current, wide so it ends near VCMI two cycles after the ramp
 XM38 HC2 HC2 VSS VSS sg13_lv_nmos w=48u l=1u ng=24
 
-* drop of the higher output at the end of enable
-* The lower output also carries half the differential state, which says nothing about ISS,
-* so the servo follows the higher output only.
-XM39 VDD OUTP SM VSS sg13_lv_nmos w=1u l=0.5u ; follower pair passes the higher output
-XM40 VDD OUTN SM VSS sg13_lv_nmos w=1u l=0.5u
-XM41 SM VBN VSS VSS sg13_lv_nmos w=0.5u l=1u ; 0.3 uA keeps the followers' Vgs constant
-X5 R1 RST1B VDD VSS sg13g2_inv_1
-XC5 SM SV cap_cmim w=8.2u l=8.2u ; 100 fF sense
-XM26 SV R1 VSH VSS sg13_lv_nmos w=0.5u l=0.13u ; sense node starts each transfer on the quiet VSH
-XM53 SR R1 VSL VSS sg13_lv_nmos w=0.5u l=0.13u ; reference node sampled the same way, so both inputs take the same kickback
-XC55 SR VSS cap_cmim w=8.2u l=8.2u ; matches the 100 fF sense capacitor
+* speed-branch reference, 4 uA from bias plus the servo's trim
+XM34 VBA VBA VDD VDD sg13_lv_pmos w=8u l=2u ng=4 ; four fingers of the 2u/2u branch finger, each branch mirrors it 3:1
+XC9 VDD VBA cap_cmim w=36u l=36u ; 2 pF
+XC53 P2 VBA cap_cmim w=5.8u l=5.8u ; 50 fF takes back the kick of the branch drains leaving and rejoining VDD
 
-* servo decision, a StrongARM that evaluates through p1 while the outputs hold
-* It needs no latch, because p1 also carries the charge packet, and a latchless decision
-* powers up in a defined state.
-XM42 ST P1 VSS VSS sg13_lv_nmos w=2u l=0.13u ; tail switch
-XM43 DP SV ST VSS sg13_lv_nmos w=4u l=0.5u ; long pair keeps the decision offset near a few mV
-XM44 DM SR ST VSS sg13_lv_nmos w=4u l=0.5u
-XM45 XP XN DP VSS sg13_lv_nmos w=1u l=0.13u
-XM46 XN XP DM VSS sg13_lv_nmos w=1u l=0.13u
-XM47 XP XN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM48 XN XP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XM49 XP P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM50 XN P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM51 DP P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XM52 DM P1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-X6 DN XP VDD VSS sg13g2_inv_1
-X7 UP XN VDD VSS sg13g2_inv_1
-X8 UPB UP VDD VSS sg13g2_inv_1
-
-* charge pump on the trim gate, one packet a cycle
-XM27 Q DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; drop of the higher output below target empties the packet
-XM28 Q UPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; drop above target fills it
-XC7 Q VSS cap_cmim w=1.8u l=1.8u ; 5 fF packet, about 2 mV a cycle on the trim gate
-XM29 Q P2 VT VSS sg13_lv_nmos w=0.5u l=0.13u
-XC8 VT VSS cap_cmim w=36u l=36u ; 2 pF trim store, steps of about 0.5 uA in ISS
-XM30 VT HOLD VBN VSS sg13_lv_nmos w=0.5u l=0.13u ; hold starts the trim at one unit of the reference
-
-* speed-branch reference with its trim
-* The trim can add at most 0.1 uA to the reference, which moves ISS over about 2 uA. The
-* servo still settles ISS near zero, see the design notes.
-XM31 VBA VBN VSS VSS sg13_lv_nmos w=1.9u l=1u ; 1.25 uA fixed at its 0.7 V drain, ISS near 2.6 uA without trim
-XM54 VBA VT TT VSS sg13_lv_nmos w=2u l=1u ; trim switch, set by the servo
-XM55 TT VBN VSS VSS sg13_lv_nmos w=0.5u l=4u ; limits the trim to 0.1 uA, 1 uA of IA per branch
-XM34 VBA VBA VDD VDD sg13_lv_pmos w=1u l=1u ; one tenth of a speed branch
-XC9 VDD VBA cap_cmim w=26u l=26u ; 1 pF keeps VBA recovering within 30 ns of each enable kick
-XC53 E1 VBA cap_cmim w=3.6u l=3.6u ; 20 fF cancels most of that kick
+* common-mode servo
+XS OUTP OUTN VSH VSL R1A P2 P2B P1 P1B HOLD HOLDB VBA TRIM VDD VSS cmservo
 
 * wire estimates
 CWIRE1 AP VSS 20f ; wire estimate

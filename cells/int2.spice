@@ -1,9 +1,15 @@
 * Second integrator
-.subckt int2 X1P X1N OUTP OUTN X VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B HOLD HOLDB VDD VSS
+.subckt int2 X1P X1N OUTP OUTN X VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B DMP2B HOLD HOLDB VDD VSS
 
-* amplifier
-XA AP AN OUTP OUTN X E2 E2B RST2B VBN2 VBA2 VBX VDD VSS dynamp
-XC1 E2 VBA2 cap_cmim w=3.6u l=3.6u ; 20 fF cancels most of the branch-switch kick on VBA2
+* amplifier, its branches dumped through the reset and its tail on through r2
+* ISS is fixed by construction, without a servo.
+XA AP AN OUTP OUTN X TEN E2B RDB RDB VBN2 VBA2 VBX VDD VSS dynamp
+X1 TEN DMP2B E2B VDD VSS sg13g2_nand2_1
+X3 RD RST2B DMP2B VDD VSS sg13g2_nand2_1
+X4 RDB RD VDD VSS sg13g2_inv_1
+X2 TENB TEN VDD VSS sg13g2_inv_1
+XC4 TENB VBN2 cap_cmim w=4.5u l=4.5u ; 30 fF takes back the tail drain kick on VBN2
+XC1 P1 VBA2 cap_cmim w=5.8u l=5.8u ; 50 fF takes back the kick of the branch drains
 
 * integrating capacitors
 XC10 AP OUTN cap_cmim w=25.8u l=25.8u ; CI2 2 pF as two 1 pF units, c2 = 1/2

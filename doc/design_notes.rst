@@ -124,6 +124,100 @@ Corner and mismatch runs (open)
    the same dead-zone gain. The servo drives ISS to near zero wherever its window sits, so the
    reference was left at 1.9 um.
 
+ISS set by construction
+   Every mirror that sets ISS now copies one of two fingers, a 4u/2u NMOS tail finger and a
+   2u/2u PMOS branch finger, at 1 uA a finger. The tail reference in ``bias`` takes the bench
+   current through one input-pair finger on VSL into one tail finger, so its drain sits at the
+   amplifier's common source and the tail (28 fingers) sees the same drain voltage. The same
+   pair-finger cascode holds the drain of every copy (4 uA of branch reference, the VBX and VBA2
+   references). A copy without it had carried 1.34 uA instead of 1 uA at a 0.69 V drain, and the
+   tail 8.6 % less than its reference at its 0.18 V drain. The branches are 12 fingers each from
+   a four-finger diode, and the X current is two fingers of the four-finger VBX diode (0.5 uA).
+   With no trim the DC operating point gives 3.24 uA of ISS at tt. Twelve mismatch samples of an
+   earlier cut with the same fingers gave a spread of 0.43 uA (one sigma).
+
+Tail line kicked by the tail's own drain
+   The tail's drain falls to 0 V whenever the tail switch is open and returns to its operating
+   level at every enable. A 224u/4u tail coupled that swing into its gate line and lifted it by
+   15 to 17 mV at every corner, 40 to 60 % more tail current, and a kick bench showed the charge
+   growing with the tail's area. The tail is now 28 fingers of 4u/2u, the IBIAS line carries
+   3 pF, and 30 fF from the complement of the tail enable takes the charge back. The residual
+   kick is -0.6 to +0.5 mV over the three corners.
+
+Branch drains kicked VBA
+   Each speed branch leaves triode when its drain is connected, and its channel charge moved
+   VBA by 25 to 40 mV with 4u/4u fingers. The fingers are 2u/2u, VBA has 2 pF and 50 fF from P2
+   takes back the kicks at both ends of p2 (within 5 mV at tt).
+
+Tail on from r1b
+   With the tail switch closing at the start of e1, the common source collapsed onto the tail's
+   discharged drain, the pair drew over 100 uA for a nanosecond and both outputs fell 100 to
+   125 mV at ss_cold. The tail switch now closes at the start of r1b, while the reset still
+   holds the outputs at VDD, so the common source and the tail are settled when the outputs are
+   released. The branches and the X current run into the dump node through the whole reset.
+
+Pair in triode at ss_cold
+   While the tail runs in r1b, the cascodes carry the whole pair current, and X (0.3u/40u diode,
+   0.25 uA) sat only 0.55 V above the common source. The pair had 20 to 30 mV of Vds at
+   ss_cold. The X current is 0.5 uA and the diode 0.3u/60u, which keeps 0.13 V at ss_cold.
+
+Tail reference on VCMI
+   The pair finger of the tail reference first had its gate on VCMI, which the top plates move
+   by 50 to 100 mV each cycle. It now sits on VSL. The VBX copy keeps VCMI, because VSL itself
+   hangs from VBX and the bias did not start with every pair finger on VSL. VSL has the same
+   0.15 uA start-up device as VCMI, so the two stay equal.
+
+Output reset released before the branches
+   The clock generator raises RST1B about 1 ns before E1 at tt and 1.7 ns at ss_cold, so the
+   outputs were released while the branches still ran into the dump, and the tail drew on the
+   outputs alone. The output reset and the dump now end together on RST1B and DMP1B, just after
+   the branches have entered the cascode nodes.
+
+Top-plate switches off at ss_cold
+   The output reset lifts the inputs by the previous drop through CI1, to 0.65 V at ss_cold,
+   where the NMOS transfer switch with its gate at 1.08 V does not conduct. CS1 then moved its
+   charge only as the inputs came down during e1, which read as a start transient of 85 to
+   95 mV and a gain 75 to 87 % low. The CS1 and Cg top-plate switches are now CMOS.
+
+Input common mode follows the drop
+   The output reset lifts the inputs by the previous drop, the common source follows, and the
+   tail carries more current at the higher drain voltage. A larger drop therefore raises ISS,
+   a loop gain of about 0.6 at tt, so ISS in the step runs read 2.5 times the DC figure before
+   the servo. The servo absorbs it.
+
+Hold counter lost its count without a clock
+   The benches start the clock 50 ns after the 2 us supply ramp. The dynamic shift register of
+   the power-on hold leaked while the clock stood still, and HOLD fell 1.8 us into the ramp. Its
+   four stages now have weak keepers, the single pass devices became transmission gates (an
+   NMOS alone passed 0.4 V at ss_cold, which counted one cycle), and the last keeper takes an
+   internal copy of HOLD, because the loaded HOLD line took a kick from the servo and the keeper
+   then turned it over. The hold ends at the second clock edge at all five corners.
+
+Step stimulus ramped its clock
+   The step benches' clock source rose linearly from 0 V to VDD over the first 2 us, because its
+   list of points started only at the first edge, and the hold counted that ramp as an edge.
+   The stimulus now holds CLK low until the first edge.
+
+Summing node reset kicked the held outputs
+   The summing node's top plates were reset to VCM only in p1, while Cx1 rejoined the held first
+   integrator outputs, and the held difference moved by 40 to 57 mV after e1 ended. The top
+   plates are now held at VCM except during r1a, so Cx1 moves no charge when it rejoins. The
+   held change fell to 9 to 16 mV at tt and ff_hot.
+
+Step figures read after the top plates opened
+   With P2 and P2D now opening before e1 ends, the value 0.5 ns before the end of e1 already
+   carries their charge, and ff_hot read 17 % settling error and 20 % gain error on steps that
+   had settled to 0.04 %. The step figures are read 7 ns before the end of the enable, before P2
+   falls at every corner (P2 leads the end of e1 by 2.6 to 5.6 ns).
+
+Common-mode servo
+   The ``cmservo`` cell senses the output common mode through two 95 fF capacitors reset to VSH
+   during r1a, compares it on the fall of P2 with a matched node reset to VSL, and moves a 1 pF
+   trim store by one charge packet in p1. During the hold the store sits on VSL (ISS near
+   1.5 uA at tt), and the five cycles after the hold take packets of 16, 8, 4, 2 and 1 units.
+   Its comparator offset is 0.95 mV (one sigma, ten samples) and its threshold 33.0 mV of drop
+   in its own bench at tt. VSH - VSL became 27 mV (R1 52 um), and both nodes carry 2 pF.
+
 Clock generator
 ---------------
 

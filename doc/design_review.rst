@@ -26,9 +26,9 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - Common-mode drop held by open-loop matching: 62.8 mV at tt and 66.9 mV at ff_hot, and a
        negative ISS gives a dead zone.
      - serious
-     - c1 = 1/16 (CI1 24 pF) and an integrating servo in ``int1`` that senses the drop of the
-       higher output at the end of each enable and trims the speed-branch reference one charge
-       packet a cycle. The trim is bounded, so ISS stays between about 0.6 and 2.6 uA at tt.
+     - c1 = 1/16 (CI1 24 pF), ISS set by construction, and the ``cmservo`` cell, which senses
+       the output common mode before e1 ends and trims the speed-branch reference one charge
+       packet a cycle (see C3 and C4).
      - ``int1_cm_drop`` row at every corner with five mismatch samples. The tail at +-5 % and the
        ff, 70 C, 1.08 V run are not made yet (``modulator:spec:int1_cm_drop`` in the pending list).
    * - R3
@@ -63,7 +63,7 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
    * - R8
      - The cascode bias node X had no operating point, so the input pair went into triode.
      - serious
-     - 0.4 uA into X while enabled, through a long diode to the common source. X also biases
+     - 0.5 uA into X while enabled, through a long diode to the common source. X also biases
        the lower cascodes, so the input pair keeps about 0.2 V of Vds wherever the input common
        mode sits.
      - ``int1_step`` and ``startup`` print ``pair_vds_v`` at mid-enable, the ``startup`` row holds X.
@@ -106,39 +106,53 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - The tail starts before the speed branches. At ss_cold both outputs of the first integrator
        fall 95 to 130 mV in the first 5 ns of e1, and the drop reads 109 to 186 mV.
      - serious
-     - Branch and X currents are to start before the tail, steered into a dump node held near
-       the cascode node's voltage during r1b. Not built yet.
-     - ``int1_cm_drop`` at every corner and sample. The start-transient figure of ``int1_step``
-       comes with the fix (``modulator:spec:int1_*`` in the pending list).
+     - The branch and X currents run into a dump node (a diode near the cascode node's
+       0.55 V) through the whole reset, the tail runs from r1b with the outputs still held, and
+       the reset and the dump end together just after the branches enter the cascode nodes.
+     - ``int1_step`` prints ``start_transient_mv`` (drop over the first 10 ns of e1 less half
+       the differential change), with unit tests of the measurement. Two samples a corner gave
+       3.9 to 5.4 mV at tt and ff_hot and 56 to 62 mV at ss_cold, where the servo trims the wrong
+       way (``modulator:spec:int1_*`` in the pending list).
    * - C2
      - The enable ends before the output is sampled. At tt the held outputs fall 40 to 85 mV
        within 10 ns of the fall of e1, when P2 and P2D open the top-plate and CS2 switches.
      - serious
-     - Every switch on the first amplifier's inputs or outputs that opens at the end of p2 is to
-       open while e1 is still on, and e1 is to end last. Not built yet.
-     - ``int1_settling`` and ``dc_error``. The figure for the held-output change from the end of
-       e1 to the next r1a comes with the fix.
+     - The clock generator ends p2 in the order P2, P2D, E1, P1 (and p1 as P1, P1D, E2, P2),
+       with at least 0.8 ns between the edges at every corner. The summing node's top plates
+       stay on VCM except in r1a, so Cx1 moves no charge onto the held outputs in p1. The step
+       figures are read 7 ns before e1 ends, before P2 falls.
+     - ``int1_step`` prints ``held_change_mv`` (largest change of the held difference from the
+       end of e1 to the next reset), with unit tests. Two samples a corner gave 10 to 12 mV at
+       tt and ff_hot and 37 mV at ss_cold.
    * - C3
      - The servo decides on the end-of-enable drop of C2 and on a follower offset of 25 mV, and
        trims ISS to its floor (-0.07 to 1.14 uA over five tt samples).
      - serious
-     - A ``cmservo`` cell that senses the plain output common mode through equal capacitors
-       before e1 ends. Not built yet (``cmservo`` in the pending list).
-     - ``int1_step`` ISS and trim at every corner and sample, with the cell.
+     - The ``cmservo`` cell senses the output common mode through two 95 fF capacitors, decides
+       on the fall of P2 while e1 is on, and steps a trim store by charge packets. Its
+       PMOS-input comparator has no headroom at ss_cold, where its inputs sit near 0.6 V on
+       1.08 V, and it trims the wrong way there.
+     - ``int1_step`` prints ``iss_ua`` and ``trim_v`` at every corner and sample.
    * - C4
      - ISS is the difference of currents 28 times larger, and the second integrator's branch
        reference is a 4.3 um device of four fingers against 1 um fingers. At ss_cold that
        integrator makes no measurable step.
      - serious
-     - Geometric mirrors with matched drains and an ISS term near 32 mV. Not built yet.
-     - ``int2_overshoot`` and the ``int1_*`` rows, with ISS printed by both step benches.
+     - Every mirror that sets ISS copies one 4u/2u tail finger or one 2u/2u branch finger, and
+       the drain of every NMOS reference is held at the amplifier's common source by an
+       input-pair finger. The second integrator has a fixed ISS (2.4 uA at tt in ``int2_step``).
+     - ``int1_step`` and ``int2_step`` print ``iss_ua``. The R2 runs are still open
+       (``review_R2_runs``).
    * - C5
      - The noise fixture biases the first amplifier from a fixed 1.25 uA, which at ff_hot leaves
        ISS below zero and gm1 at 1 uS, so the row reads 19.4 uV as met.
      - serious
-     - The fixture is to take the settled servo's branch reference and stop when a gm is
-       outside its budget. Not built yet.
-     - ``noise`` row, which prints ``gm1_us`` and ``gm2_us`` at every corner.
+     - The fixture uses the bias cell, and an ideal loop sinks the trim from the first
+       amplifier's branch reference until it draws the 1.47 uA of ISS that the servo settles to.
+       It prints no noise figure when gm1 or gm2 is under its budget (300 and 60 uS at 0 C,
+       scaled by 273 K/T).
+     - ``noise`` row, which prints ``iss1_ua``, ``gm1_us`` and ``gm2_us`` at every corner
+       (256 to 273 uS and 74 to 77 uS at 70 C).
    * - C6
      - Pins of a few femtofarads behind an ideal source or 100 Ohm stopped six of thirty runs.
      - serious
@@ -161,8 +175,8 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
    * - C9
      - The leaf schematics were written by a script from SPICE copies.
      - serious
-     - Every leaf (``dynamp``, ``bias``, ``sumnet``, ``comparator``, ``clkgen``) is drawn in
-       xschem as its source. ``int1`` and ``int2`` are hand-written SPICE above their leaves. The
+     - Every leaf (``dynamp``, ``cmservo``, ``bias``, ``sumnet``, ``comparator``, ``clkgen``) is
+       drawn in xschem as its source. ``int1`` and ``int2`` are hand-written SPICE above their leaves. The
        schematic writer and the SPICE copies of the leaves are removed.
      - The netgen comparison of each drawn schematic with the netlist it replaced, recorded in
        the design notes.
@@ -170,18 +184,21 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - The drop is a sum: with a 40 mV ISS term the largest state reads 51 to 53 mV before the
        servo's step and offset.
      - serious
-     - ISS term near 32 mV and a servo comparator offset of at most 1.5 mV. Not built yet.
-     - ``int1_cm_drop`` after a landing on +-52 mV from small states.
+     - The servo holds a 33 mV drop, and its comparator offset is 0.95 mV (one sigma, ten
+       samples in the cell's own bench).
+     - ``int1_cm_drop`` after landings on +52, -52 and +52 mV from runs of small states, which the
+       step stimulus now contains.
    * - T2
      - A branch that runs into a held cascode node precharges it, and the idle output rejoins 20 to
        40 ns late with 4 to 13 % overshoot.
      - serious
-     - Branches steered into a dump node until the enable. Not built yet.
-     - ``int1_overshoot`` at every corner and sample.
+     - Branches steered into a dump node until the enable (see C1).
+     - ``int1_overshoot`` at every corner and sample (under 1 % in two samples a corner).
    * - T3
      - A servo that starts from one end needs about 17 cycles.
      - serious
-     - Five successive-approximation decisions after the hold. Not built yet.
+     - The trim store sits on VSL during the hold, and the five cycles after it take packets of
+       16, 8, 4, 2 and 1 units.
      - ``startup`` row.
    * - T4
      - Seven 160-cycle runs at 12 minutes each leave about 4.5 s of CPU a cycle.

@@ -11,6 +11,7 @@ FINAL_LEAD = 0.5e-9
 HELD_LEAD = 1e-9
 INPUT_LEAD = 60e-9
 RELEASE_WINDOW = 20e-9
+START_WINDOW = 10e-9
 MIN_STEP = 5e-3
 
 # A logic sample closer than this share of VDD to mid-rail is taken as undecidable
@@ -105,9 +106,9 @@ def stretched_pulses(rises, falls, expected):
 
 # Step response of stretched pulses
 
-def step_ends(vd_wave, rise, fall):
+def step_ends(vd_wave, rise, fall, lead=FINAL_LEAD):
     start = float(sample(*vd_wave, [rise])[0])
-    final = float(sample(*vd_wave, [fall - FINAL_LEAD])[0])
+    final = float(sample(*vd_wave, [fall - lead])[0])
     if abs(final - start) < MIN_STEP:
         raise WaveformError(
             f"no measurable step in the stretched pulse at {rise:.6g} s "
@@ -115,27 +116,44 @@ def step_ends(vd_wave, rise, fall):
     return start, final
 
 
-def settling_error_pct(vd_wave, rise, fall, median_width):
-    start, final = step_ends(vd_wave, rise, fall)
-    normal = float(sample(*vd_wave, [rise + median_width - FINAL_LEAD])[0])
+def settling_error_pct(vd_wave, rise, fall, median_width, lead=FINAL_LEAD):
+    start, final = step_ends(vd_wave, rise, fall, lead)
+    normal = float(sample(*vd_wave, [rise + median_width - lead])[0])
     return 100 * abs(normal - final) / abs(final - start)
 
 
-def overshoot_pct(vd_wave, rise, fall):
-    start, final = step_ends(vd_wave, rise, fall)
+def overshoot_pct(vd_wave, rise, fall, lead=FINAL_LEAD):
+    start, final = step_ends(vd_wave, rise, fall, lead)
     t, vd = vd_wave
     direction = np.sign(final - start)
-    excursion = window_max(t, direction * vd, rise, fall) - direction * final
+    excursion = window_max(t, direction * vd, rise, fall - lead) - direction * final
     return 100 * max(excursion, 0.0) / abs(final - start)
 
 
 # Common mode and release
 
-def cm_drop_mv(cm_wave, rise, fall):
+def cm_drop_mv(cm_wave, rise, fall, lead=FINAL_LEAD):
     # Start from the held level, because the release spike at the edge is under a nanosecond
     # wide and its sampled height follows the time step
-    held, before_fall = sample(*cm_wave, [rise - HELD_LEAD, fall - FINAL_LEAD])
+    held, before_fall = sample(*cm_wave, [rise - HELD_LEAD, fall - lead])
     return 1000 * (held - before_fall)
+
+
+def start_transient_mv(vd_wave, cm_wave, rise):
+    # Take away half the differential change, so that the one-sided rebuild of a large state
+    # does not count as common-mode drop
+    held, early = sample(*cm_wave, [rise - HELD_LEAD, rise + START_WINDOW])
+    vd_held, vd_early = sample(*vd_wave, [rise - HELD_LEAD, rise + START_WINDOW])
+    return 1000 * ((held - early) - abs(vd_early - vd_held) / 2)
+
+
+def held_change_mv(vd_wave, fall, reset):
+    if reset <= fall:
+        raise WaveformError(f"reset at {reset:.6g} s does not follow the enable end at {fall:.6g} s")
+    t, vd = vd_wave
+    held = float(sample(t, vd, [fall])[0])
+    change = max(window_max(t, vd - held, fall, reset), window_max(t, held - vd, fall, reset))
+    return 1000 * change
 
 
 def release_rise_mv(outp, outn, rise, vdd):

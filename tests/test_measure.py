@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from dsm.measure import (
-    cycle_bits, dc_figures, enable_pulses, fit_leak_and_gain, overshoot_pct,
-    settling_error_pct, triangular_weights)
+    cycle_bits, dc_figures, enable_pulses, fit_leak_and_gain, held_change_mv, overshoot_pct,
+    settling_error_pct, start_transient_mv, triangular_weights)
 from dsm.waves import WaveformError, crossings, read_wrdata, sample, window_max
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -346,6 +346,29 @@ def test_settling_takes_worst_stretched_pulse(tmp_path, taus):
     assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_final_lead_reads_before_the_end_kick(tmp_path):
+    # A 5 mV kick in the last 4 ns of every pulse, as the switches that open before the enable
+    # ends give, is read by the default lead and not by a 7 ns lead
+    widths = [110 * NS, 110 * NS, 400 * NS, 110 * NS, 400 * NS, 110 * NS]
+    rises, falls, stop = pulse_train(widths)
+    enable_t, _ = pulse_knots(rises, falls)
+    kick_t = np.concatenate([[fall - 4.2 * NS, fall - 4 * NS, fall + 1 * NS, fall + 1.2 * NS]
+                             for fall in falls])
+    t = grid(stop, 0.2 * NS, np.concatenate([enable_t, kick_t]))
+    targets = [0.2, -0.2, 0.3, 0.1, -0.25, 0.2]
+    vd, starts = exponential_steps(t, rises, falls, targets, [5 * NS, 5 * NS, 11 * NS, 5 * NS, 16 * NS, 5 * NS])
+    kick_v = np.concatenate([np.array([0.0, -0.005, -0.005, 0.0]) * np.sign(target - start)
+                             for target, start in zip(targets, starts)])
+    vd = vd + np.interp(t, kick_t, kick_v)
+    write_step(tmp_path / "step.txt", t, rises, falls, vd)
+    late = figures_of(run_step(tmp_path, step_arguments(2, 0, "--final-lead", "7")))
+    assert late["settling_pct"] == pytest.approx(
+        settling_expected(16 * NS, width=103.5 * NS, stretched=393.5 * NS), rel=2e-3)
+    early = figures_of(run_step(tmp_path, step_arguments(2, 0)))
+    assert early["settling_pct"] > 5 * late["settling_pct"]
+    assert_failed(run_step(tmp_path, step_arguments(2, 0, "--final-lead", "0")), "final-lead")
+
+
 def test_settling_rejects_truncated_record(tmp_path):
     t, rises, falls, vd = settling_record((11 * NS, 16 * NS))
     keep = t < falls[-1] - 20 * NS
@@ -416,7 +439,7 @@ def test_cm_drop_takes_worst_normal_pulse(tmp_path, drops):
     figures = figures_of(run_step(tmp_path, step_arguments(1, 2, "--prefix", "x1_")))
     assert figures["x1_cm_drop_mv"] == pytest.approx(35.0, abs=1e-6)
     assert set(figures) == {"x1_settling_pct", "x1_overshoot_pct", "x1_cm_drop_mv",
-                            "x1_release_rise_mv"}
+                            "x1_start_transient_mv", "x1_release_rise_mv"}
 
 
 def test_cm_drop_ignores_release_spike(tmp_path):
@@ -427,6 +450,70 @@ def test_cm_drop_ignores_release_spike(tmp_path):
     write_step(tmp_path / "step.txt", t, rises, falls, vd, cm)
     figures = figures_of(run_step(tmp_path, step_arguments(0, 1)))
     assert figures["cm_drop_mv"] == pytest.approx(25.0, abs=1e-6)
+
+
+def start_record(early_drops, early_steps):
+    widths = [150 * NS] * len(early_drops)
+    rises, falls, stop = pulse_train(widths)
+    enable_t, _ = pulse_knots(rises, falls)
+    cm_t, cm_v, vd_t, vd_v = [0.0], [0.6], [0.0], [0.0]
+    level = 0.0
+    for rise, fall, drop, step in zip(rises, falls, early_drops, early_steps):
+        cm_t += [rise, rise + 10 * NS, fall, fall + 5 * NS]
+        cm_v += [0.6, 0.6 - drop, 0.6 - drop - 0.02, 0.6]
+        vd_t += [rise, rise + 10 * NS]
+        vd_v += [level, level + step]
+        level += step
+    t = grid(stop, 0.5 * NS, np.concatenate([enable_t, cm_t, vd_t]))
+    return t, rises, falls, np.interp(t, vd_t, vd_v), np.interp(t, cm_t, cm_v)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_start_transient_takes_worst_pulse(tmp_path, reverse):
+    # 12 mV of early drop with a 14 mV rebuild leaves 5 mV, 9 mV with a -2 mV step leaves 8 mV
+    pairs = [(0.012, 0.014), (0.009, -0.002), (0.004, 0.0)]
+    if reverse:
+        pairs = pairs[::-1]
+    drops, steps = zip(*([(0.030, 0.0)] + pairs))
+    t, rises, falls, vd, cm = start_record(drops, steps)
+    first = 3 if reverse else 1
+    assert start_transient_mv((t, vd), (t, cm), rises[first]) == pytest.approx(5.0, abs=1e-6)
+    write_step(tmp_path / "step.txt", t, rises, falls, vd, cm)
+    figures = figures_of(run_step(tmp_path, step_arguments(0, 1)))
+    assert figures["start_transient_mv"] == pytest.approx(8.0, abs=1e-6)
+
+
+def held_record(kicks):
+    widths = [150 * NS] * len(kicks)
+    rises, falls, stop = pulse_train(widths)
+    enable_t, _ = pulse_knots(rises, falls)
+    vd_t, vd_v, reset_t, reset_v = [0.0], [0.01], [0.0], [1.2]
+    for rise, fall, kick in zip(rises, falls, kicks):
+        vd_t += [fall + 2 * NS, fall + 3 * NS, fall + 20 * NS, fall + 21 * NS]
+        vd_v += [0.01, 0.01 + kick, 0.01 + kick, 0.01]
+        reset_t += [rise - 30 * NS, rise - 29 * NS, rise - 5 * NS, rise - 4 * NS]
+        reset_v += [1.2, 0.0, 0.0, 1.2]
+    t = grid(stop, 0.5 * NS, np.concatenate([enable_t, vd_t, reset_t]))
+    reset = np.interp(t, reset_t, reset_v)
+    return t, rises, falls, np.interp(t, vd_t, vd_v), reset
+
+
+@pytest.mark.parametrize("kicks", [(0.002, -0.004, 0.001, 0.0), (0.0, 0.001, -0.004, 0.002)])
+def test_held_change_takes_worst_hold(tmp_path, kicks):
+    t, rises, falls, vd, reset = held_record(kicks)
+    write_step(tmp_path / "step.txt", t, rises, falls, vd, extra={"v(rst)": reset})
+    figures = figures_of(run_step(tmp_path, step_arguments(0, 0, "--reset", "v(rst)")))
+    assert figures["held_change_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_held_change_needs_its_reset(tmp_path):
+    t, rises, falls, vd, reset = held_record((0.002, 0.001, 0.0, 0.0))
+    write_step(tmp_path / "step.txt", t, rises, falls, vd)
+    assert_failed(run_step(tmp_path, step_arguments(0, 0, "--reset", "v(rst)")), "v(rst)")
+    write_step(tmp_path / "step.txt", t, rises, falls, vd, extra={"v(rst)": np.full_like(t, 1.2)})
+    assert_failed(run_step(tmp_path, step_arguments(0, 0, "--reset", "v(rst)")), "no reset")
+    with pytest.raises(WaveformError, match="does not follow"):
+        held_change_mv((t, vd), falls[1], falls[1] - NS)
 
 
 @pytest.mark.parametrize("sign, highest", [(1, 0), (-1, 1), (1, 5)])

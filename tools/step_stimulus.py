@@ -9,13 +9,16 @@ START_CYCLES = 5        # power-on hold and first cycles
 CLOCK_START = 2.05e-6   # the clock starts once the 2 us supply ramp is over
 
 # First integrator walk: (input in full scale, decision) per cycle after start-up.
-# With c1 = 1/16 and vref = 0.5 V the steps are 15.6, 31.3 and 46.9 mV, so the state
-# visits both ends (+-46.9 mV) and crosses between them in full DAC steps. Before the walk
-# the input equals the reference, so whichever cycle ends the hold the state starts at zero.
-INT1_WALK = [(0.5, 0), (-0.5, 1), (-0.5, 1), (0.5, 0), (0.0, 0), (0.5, 1), (0.5, 1), (-0.5, 0),
-             (0.0, 1), (-0.5, 0), (0.5, 0), (-0.5, 1), (-0.5, 1), (0.5, 0), (0.0, 1), (-0.5, 0),
-             (0.0, 0), (0.0, 1), (-0.5, 0), (0.0, 0)]
-INT1_STRETCHED = (0, 12)    # walk cycles whose transfer is given time to finish
+# With c1 = 1/16 and vref = 0.5 V a cycle moves the state by (u - v) * 31.25 mV. Runs of small
+# states (0, -15.6, +5 mV) end in full DAC steps that land on +52, -52 and again +52 mV, the
+# largest state, so the worst common-mode drop follows cycles where the servo saw small drops.
+# Before the walk the input equals the reference, so whichever cycle ends the hold the state
+# starts at zero.
+INT1_WALK = [(0.5, 1), (-0.5, 0), (0.5, 1), (-0.5, 0), (0.664, 0), (-0.5, 1), (0.5, 1),
+             (-0.5, 0), (0.0, 1), (0.0, 0), (-0.827, 1), (0.5, 0), (0.827, 0), (-0.5, 1),
+             (0.0, 1), (0.5, 0), (-0.5, 1), (0.0, 0), (-0.5, 0), (0.5, 1)]
+INT1_STRETCHED = (4, 10)    # walk cycles whose transfer is given time to finish
+INT1_START_CYCLES = 8       # power-on hold and the servo's five search cycles
 
 # Second integrator input: first integrator output in volts per cycle after start-up
 INT2_WALK = [0.03, -0.03, 0.045, 0.045, -0.045, -0.045, 0.015, -0.03, 0.0, 0.03,
@@ -30,7 +33,7 @@ def pwl(name, nodes, points):
 
 def clock_edges(cycles, stretched, stretch_low):
     """Rising-edge times of every cycle and the PWL points of the clock."""
-    points, starts, t = [(0.0, "0")], [], CLOCK_START
+    points, starts, t = [(0.0, "0"), (CLOCK_START, "0")], [], CLOCK_START
     for n in range(cycles):
         high = PERIOD / 2 + (STRETCH if n in stretched and not stretch_low else 0.0)
         low = PERIOD / 2 + (STRETCH if n in stretched and stretch_low else 0.0)
@@ -48,10 +51,10 @@ def steps(times, values, delay):
 
 
 def int1_stimulus():
-    cycles = START_CYCLES + len(INT1_WALK)
-    stretched = [START_CYCLES + n for n in INT1_STRETCHED]
+    cycles = INT1_START_CYCLES + len(INT1_WALK)
+    stretched = [INT1_START_CYCLES + n for n in INT1_STRETCHED]
     starts, clock, stop = clock_edges(cycles + 1, stretched, stretch_low=True)
-    walk = [(1.0, 1)] * START_CYCLES + INT1_WALK + [(1.0, 1)]
+    walk = [(1.0, 1)] * INT1_START_CYCLES + INT1_WALK + [(1.0, 1)]
     inputs = [u for u, _ in walk]
     decisions = [d for _, d in walk]
 

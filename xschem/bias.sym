@@ -14,9 +14,6 @@ L 4 -100 100 -100 -100 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=IBIAS dir=inout}
 L 4 -120 0 -100 0 {}
 T {IBIAS} -95 -6 0 0 0.15 0.15 {}
-B 5 117.5 -82.5 122.5 -77.5 {name=VBN dir=inout}
-L 4 100 -80 120 -80 {}
-T {VBN} 95 -86 0 1 0.15 0.15 {}
 B 5 117.5 -62.5 122.5 -57.5 {name=VBN2 dir=inout}
 L 4 100 -60 120 -60 {}
 T {VBN2} 95 -66 0 1 0.15 0.15 {}
@@ -35,6 +32,9 @@ T {VSH} 95 54 0 1 0.15 0.15 {}
 B 5 117.5 77.5 122.5 82.5 {name=VSL dir=inout}
 L 4 100 80 120 80 {}
 T {VSL} 95 74 0 1 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=IBR dir=inout}
+L 4 -120 40 -100 40 {}
+T {IBR} -95 34 0 0 0.15 0.15 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
 L 4 0 -120 0 -100 {}
 T {VDD} -10 -95 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -220 80 -220 {}
-L 4 -80 220 80 220 {}
-L 4 -80 -220 -80 220 {}
-L 4 80 -220 80 220 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -220 -80 260 {}
+L 4 80 -220 80 260 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=CLK dir=in}
 L 4 -100 0 -80 0 {}
 T {CLK} -75 -6 0 0 0.2 0.2 {}
@@ -77,11 +77,17 @@ T {HOLD} 75 174 0 1 0.2 0.2 {}
 B 5 97.5 197.5 102.5 202.5 {name=HOLDB dir=out}
 L 4 80 200 100 200 {}
 T {HOLDB} 75 194 0 1 0.2 0.2 {}
+B 5 97.5 217.5 102.5 222.5 {name=DMP1B dir=out}
+L 4 80 220 100 220 {}
+T {DMP1B} 75 214 0 1 0.2 0.2 {}
+B 5 97.5 237.5 102.5 242.5 {name=DMP2B dir=out}
+L 4 80 240 100 240 {}
+T {DMP2B} 75 234 0 1 0.2 0.2 {}
 B 5 -2.5 -242.5 2.5 -237.5 {name=VDD dir=inout}
 L 4 0 -240 0 -220 {}
 T {VDD} 5 -215 0 0 0.2 0.2 {}
-B 5 -2.5 237.5 2.5 242.5 {name=VSS dir=inout}
-L 4 0 220 0 240 {}
-T {VSS} 5 200 0 0 0.2 0.2 {}
+B 5 -2.5 277.5 2.5 282.5 {name=VSS dir=inout}
+L 4 0 260 0 280 {}
+T {VSS} 5 240 0 0 0.2 0.2 {}
 T {@symname} -75 -250 0 0 0.2 0.2 {}
 T {@name} -75 -265 0 0 0.2 0.2 {}

@@ -12,10 +12,9 @@ T {lower cascodes under the speed-branch nodes} -600 -575 0 1 0.25 0.25 {}
 T {input pair} -700 -445 0 1 0.25 0.25 {}
 T {cascode bias X} 120 -975 0 0 0.25 0.25 {}
 T {switched tail} 120 -265 0 0 0.25 0.25 {}
-T {10x the 1u/1u speed-branch reference, 13.5 uA,
-short so its Cgd kicks VBA less} -1240 -925 0 1 0.2 0.2 {}
-T {switch on the drain side so that enabling
-does not kick VBA through Cgs} -1240 -785 0 1 0.2 0.2 {}
+T {12 fingers of the 2u/2u reference finger, 12 uA,
+small so the drain swing kicks VBA little} -1240 -925 0 1 0.2 0.2 {}
+T {into the cascode node during the enable} -1140 -785 0 1 0.2 0.2 {}
 T {returns the DAC charge within r1b so the outputs
 start e1 within a few mV of VDD} -600 -925 0 1 0.2 0.2 {}
 T {carries only ISS/2 when settled,
@@ -25,19 +24,27 @@ current from the 14 uS cascode, narrow so its Vgs
 leaves Vds for both} -600 -525 0 1 0.2 0.2 {}
 T {weak inversion at 14 uA,
 gm near 330 uS} -700 -395 0 1 0.2 0.2 {}
-T {2.5x the length of the
-2u/2u reference, 0.4 uA
-into X} 120 -925 0 0 0.2 0.2 {}
-T {X current only while enabled} 120 -795 0 0 0.2 0.2 {}
+T {two fingers of the four-finger
+VBX diode, 0.5 uA into X} 120 -925 0 0 0.2 0.2 {}
+T {X current into X while enabled,
+into the dump during the reset} 160 -700 0 0 0.2 0.2 {}
 T {Cb 50 fF} 375 -735 0 0 0.2 0.2 {}
+T {speed-branch dump} -1560 -975 0 0 0.25 0.25 {}
+T {into the dump during the reset, so the
+branch runs before the enable} -1560 -925 0 0 0.2 0.2 {}
+T {diode near the cascode node's 0.55 V
+at 24 uA, on for the 25 ns of the reset} -1560 -505 0 0 0.2 0.2 {}
+T {matched to XM18} 1340 -790 0 0 0.2 0.2 {}
 T {Cb 50 fF} -375 -735 0 1 0.2 0.2 {}
-T {long diode, X sits near 0.7 V above
-the common source so the pair keeps
-0.2 V of Vds} 120 -425 0 0 0.2 0.2 {}
-T {series switch, under 5 mV at 28 uA} 120 -215 0 0 0.2 0.2 {}
-T {28 fingers of the 2u/1u reference diode, 28 uA} 120 -105 0 0 0.2 0.2 {}
+T {long diode in strong inversion, X sits about
+0.75 V above the common source, so the pair
+keeps its Vds at ss_cold while the cascodes
+carry the whole tail in r1b} 120 -425 0 0 0.2 0.2 {}
+T {series switch, under 5 mV at 28 uA, on from r1b
+so the tail is settled when the outputs are released} 120 -215 0 0 0.2 0.2 {}
+T {28 fingers of the 4u/2u tail finger in bias, 28 uA} 120 -105 0 0 0.2 0.2 {}
 T {matched to XM7} 1240 -910 0 0 0.2 0.2 {}
-T {matched to XM9} 1240 -770 0 0 0.2 0.2 {}
+T {matched to XM9} 1340 -700 0 0 0.2 0.2 {}
 T {matched to XM14} 600 -910 0 0 0.2 0.2 {}
 T {matched to XM3} 600 -710 0 0 0.2 0.2 {}
 T {matched to XM16} 600 -510 0 0 0.2 0.2 {}
@@ -130,6 +137,15 @@ N -40 -90 -100 -90 {lab=VBN}
 N 0 -90 60 -90 {lab=VSS}
 N 0 -60 0 0 {lab=VSS}
 N -1200 0 0 0 {lab=VSS}
+N -1060 -830 -1260 -830 {lab=SA1}
+N -1260 -830 -1260 -790 {lab=SA1}
+N -1260 -730 -1260 -590 {lab=DUMP}
+N -1300 -560 -1300 -620 {lab=DUMP}
+N -1300 -620 -1260 -620 {lab=DUMP}
+N 1060 -830 1260 -830 {lab=SA2}
+N 1260 -830 1260 -790 {lab=SA2}
+N 0 -830 120 -830 {lab=SX}
+N 120 -830 120 -790 {lab=SX}
 N 0 0 1200 0 {lab=VSS}
 C {iopin.sym} -620 -380 0 1 {name=p1 lab=INP}
 C {iopin.sym} 620 -380 0 0 {name=p2 lab=INN}
@@ -156,13 +172,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -440 -700 0 1 {name=M3 model=sg13_lv_nmos w=4u l=
 C {lab_pin.sym} -520 -700 0 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -700 0 0 {name=M4 model=sg13_lv_nmos w=4u l=0.3u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -700 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -90 0 0 {name=M5 model=sg13_lv_nmos w=56u l=1u ng=28 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -90 0 0 {name=M5 model=sg13_lv_nmos w=112u l=2u ng=28 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -90 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -200 0 0 {name=M6 model=sg13_lv_nmos w=10u l=0.13u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -900 0 0 {name=M7 model=sg13_lv_pmos w=10u l=1u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -900 0 0 {name=M7 model=sg13_lv_pmos w=24u l=2u ng=12 m=1 spiceprefix=X}
 C {lab_pin.sym} -1000 -900 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -900 0 1 {name=M8 model=sg13_lv_pmos w=10u l=1u ng=10 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -900 0 1 {name=M8 model=sg13_lv_pmos w=24u l=2u ng=12 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -900 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 -900 0 1 {name=l11 sig_type=std_logic lab=VBA}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 -760 0 0 {name=M9 model=sg13_lv_pmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
@@ -170,9 +186,9 @@ C {lab_pin.sym} -1000 -760 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -760 0 1 {name=M10 model=sg13_lv_pmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -760 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 -760 0 1 {name=l14 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -380 0 0 {name=M11 model=sg13_lv_nmos w=0.3u l=40u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -380 0 0 {name=M11 model=sg13_lv_nmos w=0.3u l=60u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -380 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -900 0 0 {name=M12 model=sg13_lv_pmos w=2u l=5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -900 0 0 {name=M12 model=sg13_lv_pmos w=4u l=2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -900 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -760 0 0 {name=M13 model=sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -760 0 1 {name=l17 sig_type=std_logic lab=VDD}
@@ -193,3 +209,19 @@ C {lab_wire.sym} 460 -440 0 1 {name=l27 sig_type=std_logic lab=D2}
 C {lab_wire.sym} -230 -280 0 0 {name=l28 sig_type=std_logic lab=CS}
 C {lab_wire.sym} 0 -145 0 0 {name=l29 sig_type=std_logic lab=TS}
 C {lab_wire.sym} 0 -830 0 0 {name=l30 sig_type=std_logic lab=SX}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1240 -760 0 1 {name=M18 model=sg13_lv_pmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -1260 -760 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1220 -760 0 1 {name=l32 sig_type=std_logic lab=DMPB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -760 0 0 {name=M19 model=sg13_lv_pmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 -760 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -760 0 0 {name=l34 sig_type=std_logic lab=DMPB}
+C {lab_pin.sym} 1260 -730 0 1 {name=l35 sig_type=std_logic lab=DUMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -760 0 1 {name=M20 model=sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 120 -760 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 -760 0 1 {name=l37 sig_type=std_logic lab=DMPB}
+C {lab_pin.sym} 120 -730 0 1 {name=l38 sig_type=std_logic lab=DUMP}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1280 -560 0 0 {name=M21 model=sg13_lv_nmos w=2u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -1260 -560 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -1260 -530 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -1260 -660 0 0 {name=l41 sig_type=std_logic lab=DUMP}
+C {iopin.sym} -1400 -760 0 1 {name=p14 lab=DMPB}

@@ -32,9 +32,12 @@ T {EN} -95 -46 0 0 0.15 0.15 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=ENB dir=inout}
 L 4 -120 -20 -100 -20 {}
 T {ENB} -95 -26 0 0 0.15 0.15 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=RSTB dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=DMPB dir=inout}
 L 4 -120 0 -100 0 {}
-T {RSTB} -95 -6 0 0 0.15 0.15 {}
+T {DMPB} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=RSTB dir=inout}
+L 4 -120 20 -100 20 {}
+T {RSTB} -95 14 0 0 0.15 0.15 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=VBN dir=inout}
 L 4 -120 40 -100 40 {}
 T {VBN} -95 34 0 0 0.15 0.15 {}

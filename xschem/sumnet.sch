@@ -296,13 +296,16 @@ N 390 -140 0 -140 {lab=B2N}
 C {devices/lab_wire.sym} 220 -140 0 0 {name=l64 sig_type=std_logic lab=B2N}
 
 T {hold top plates on VCM} -700 -20 0 0 0.3 0.3 {}
+T {The top plates are released only for r1a. Held on VCM through r1b,
+e1 and p1, they move no charge onto the held first-integrator
+outputs when Cx1 rejoins them in p1.} -700 220 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 100 0 0 {name=MTNN model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -660 100 0 0 {name=l65 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} -660 100 0 0 {name=l65 sig_type=std_logic lab=R1AB}
 N -620 100 -540 100 {lab=VSS}
 C {devices/lab_pin.sym} -540 100 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {as MTPN} -660 175 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 100 2 1 {name=MTNP model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 100 0 0 {name=l67 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} -400 100 0 0 {name=l67 sig_type=std_logic lab=R1A}
 N -360 100 -280 100 {lab=VDD}
 C {devices/lab_pin.sym} -280 100 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {as MTPP} -400 175 0 0 0.22 0.22 {}
@@ -315,13 +318,13 @@ N -360 130 -360 160 {lab=VCM}
 N -620 160 -360 160 {lab=VCM}
 N -360 160 0 160 {lab=VCM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 100 0 1 {name=MTPN model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 660 100 0 1 {name=l69 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 660 100 0 1 {name=l69 sig_type=std_logic lab=R1AB}
 N 620 100 540 100 {lab=VSS}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {passes VCM near
 0.5 V at ss} 580 175 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 100 2 0 {name=MTPP model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 100 0 1 {name=l71 sig_type=std_logic lab=P1B}
+C {devices/lab_pin.sym} 400 100 0 1 {name=l71 sig_type=std_logic lab=R1A}
 N 360 100 280 100 {lab=VDD}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {passes VCM near
