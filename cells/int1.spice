@@ -110,7 +110,7 @@ XC9 VDD VBA cap_cmim w=36u l=36u ; 2 pF
 XC53 P2 VBA cap_cmim w=5.8u l=5.8u ; 50 fF takes back the kick of the branch drains leaving and rejoining VDD
 
 * common-mode servo
-XS OUTP OUTN VSH VSL R1A P2 P2B P1 P1B HOLD HOLDB VBA TRIM VDD VSS cmservo
+XS OUTP OUTN VSH VSL VCMI R1A P2 P2B P1 P1B HOLD HOLDB VBA TRIM VDD VSS cmservo
 
 * wire estimates
 CWIRE1 AP VSS 20f ; wire estimate

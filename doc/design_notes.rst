@@ -161,11 +161,14 @@ Pair in triode at ss_cold
    0.25 uA) sat only 0.55 V above the common source. The pair had 20 to 30 mV of Vds at
    ss_cold. The X current is 0.5 uA and the diode 0.3u/60u, which keeps 0.13 V at ss_cold.
 
-Tail reference on VCMI
-   The pair finger of the tail reference first had its gate on VCMI, which the top plates move
-   by 50 to 100 mV each cycle. It now sits on VSL. The VBX copy keeps VCMI, because VSL itself
-   hangs from VBX and the bias did not start with every pair finger on VSL. VSL has the same
-   0.15 uA start-up device as VCMI, so the two stay equal.
+Servo comparator without headroom at ss_cold
+   The servo's levels VSH and VSL first sat near VCMI, 0.6 V at ss_cold. Its PMOS-input
+   comparator then had no headroom on 1.08 V and trimmed the wrong way, which left ISS at 4 to
+   5 uA and a drop of 123 to 134 mV. VSL is now a single diode (about 0.3 V), and the hold
+   presets the trim store from a separate pin on VCMI. The servo then trims the right way at
+   ss_cold. For a while the pair fingers of the bias references sat on VSL, a quieter node than
+   VCMI, but with VSL at one diode they are back on VCMI, which moved the step figures by less
+   than their limits at tt and ff_hot.
 
 Output reset released before the branches
    The clock generator raises RST1B about 1 ns before E1 at tt and 1.7 ns at ss_cold, so the
@@ -216,7 +219,15 @@ Common-mode servo
    trim store by one charge packet in p1. During the hold the store sits on VSL (ISS near
    1.5 uA at tt), and the five cycles after the hold take packets of 16, 8, 4, 2 and 1 units.
    Its comparator offset is 0.95 mV (one sigma, ten samples) and its threshold 33.0 mV of drop
-   in its own bench at tt. VSH - VSL became 27 mV (R1 52 um), and both nodes carry 2 pF.
+   in its own bench at tt. VSH - VSL became 27 mV (R1 52 um), and both nodes carry 2 pF. In
+   ``int1_step`` (two samples a corner) it settled ISS at 1.27 to 1.37 uA at tt and 1.41 to
+   1.58 uA at ff_hot, with drops of 42 to 47 mV.
+
+Start transient at ss_cold (open)
+   At ss_cold both outputs still fall about 60 mV in the first 10 ns of e1 with no differential
+   change, and the drop reads 100 to 105 mV. The cascodes carry only about 1.4 uA each at that
+   time, so the charge comes through CI1 from the inputs, which fall with the outputs. The cause
+   is not found yet.
 
 Clock generator
 ---------------

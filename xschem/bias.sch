@@ -12,9 +12,9 @@ T {second integrator speed branches} 1460 -780 0 0 0.25 0.25 {}
 T {second integrator tail} 1960 -780 0 0 0.25 0.25 {}
 T {input common-mode replica} 2460 -780 0 0 0.25 0.25 {}
 T {quiet servo references} 2960 -780 0 0 0.25 0.25 {}
-T {one input-pair finger on the quiet VSL, holds
-CR at the amplifier's common source so the
-tail finger sees the tail's drain voltage} 40 -450 0 0 0.2 0.2 {}
+T {one input-pair finger, holds CR at the
+amplifier's common source so the tail
+finger sees the tail's drain voltage} 40 -450 0 0 0.2 0.2 {}
 T {the tail finger, 1 uA, long and wide
 so the copies match to about 1 %} 40 -320 0 0 0.2 0.2 {}
 T {3 pF, holds the tail line against the
@@ -24,8 +24,7 @@ T {four tail fingers, 4 uA} 640 -320 0 0 0.2 0.2 {}
 T {four pair fingers, drain
 held as the reference's} 640 -440 0 0 0.2 0.2 {}
 T {tail finger, 1 uA} 1040 -320 0 0 0.2 0.2 {}
-T {pair finger on VCMI, because VSL
-itself hangs from VBX} 1040 -420 0 0 0.2 0.2 {}
+T {pair finger} 1040 -420 0 0 0.2 0.2 {}
 T {four 2u/2u fingers, 0.25 uA each} 1040 -640 0 0 0.2 0.2 {}
 T {0.5 pF} 1110 -620 0 0 0.2 0.2 {}
 T {tail finger, 1 uA} 1540 -320 0 0 0.2 0.2 {}
@@ -47,8 +46,9 @@ their charge here} 2760 -460 0 0 0.2 0.2 {}
 T {four VBX fingers, 1 uA} 3040 -640 0 0 0.2 0.2 {}
 T {27 mV, the servo's drop
 target through its 0.81 divider} 3040 -530 0 0 0.2 0.2 {}
-T {as M16, so VSL sits
-near VCMI} 3040 -440 0 0 0.2 0.2 {}
+T {one diode, so VSL sits near 0.3 V,
+where the servo's PMOS comparator
+keeps its headroom at ss_cold} 3040 -440 0 0 0.2 0.2 {}
 T {2 pF} 3160 -430 0 0 0.2 0.2 {}
 N -200 -700 3400 -700 {lab=VDD}
 N -200 -100 3400 -100 {lab=VSS}
@@ -133,12 +133,7 @@ N 3020 -470 3080 -470 {lab=VSL}
 N 3080 -470 3140 -470 {lab=VSL}
 N 3140 -470 3200 -470 {lab=VSL}
 N 3140 -410 3140 -100 {lab=VSS}
-N 3020 -400 3020 -350 {lab=N20}
-N 3020 -350 3020 -330 {lab=N20}
-N 2980 -300 2960 -300 {lab=N20}
-N 2960 -300 2960 -350 {lab=N20}
-N 2960 -350 3020 -350 {lab=N20}
-N 3020 -270 3020 -100 {lab=VSS}
+N 3020 -400 3020 -100 {lab=VSS}
 C {iopin.sym} -200 -500 0 1 {name=p1 lab=IBIAS}
 C {iopin.sym} 2140 -360 0 0 {name=p2 lab=VBN2}
 C {iopin.sym} 1640 -540 0 0 {name=p3 lab=VBA2}
@@ -153,7 +148,7 @@ C {iopin.sym} 700 -500 0 0 {name=p8 lab=IBR}
 C {iopin.sym} -200 -700 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -200 -100 0 1 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M1 model=sg13_lv_nmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=VSL}
+C {lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 20 -400 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M2 model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -163,7 +158,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 model=sg13_lv_nmos w=16u l=
 C {lab_pin.sym} 580 -300 0 0 {name=l4 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 620 -300 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=M4 model=sg13_lv_nmos w=16u l=0.5u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 580 -400 0 0 {name=l6 sig_type=std_logic lab=VSL}
+C {lab_pin.sym} 580 -400 0 0 {name=l6 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 620 -400 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=M5 model=sg13_lv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 980 -300 0 0 {name=l8 sig_type=std_logic lab=IBIAS}
@@ -178,7 +173,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=M8 model=sg13_lv_nmos w=4u l=
 C {lab_pin.sym} 1480 -300 0 0 {name=l13 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1520 -300 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=M9 model=sg13_lv_nmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1480 -400 0 0 {name=l15 sig_type=std_logic lab=VSL}
+C {lab_pin.sym} 1480 -400 0 0 {name=l15 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1520 -400 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M11 model=sg13_lv_pmos w=12u l=2u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -600 0 1 {name=l17 sig_type=std_logic lab=VDD}
@@ -206,13 +201,4 @@ C {lab_pin.sym} 3020 -600 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 3020 -510 0 0 {name=R1 model=rppd w=0.5u l=52u m=1 b=0 spiceprefix=X body=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -430 0 0 {name=M20 model=sg13_lv_nmos w=8u l=1u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -430 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -300 0 0 {name=M21 model=sg13_lv_nmos w=8u l=1u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 3020 -300 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3140 -440 0 0 {name=C6 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -240 0 1 {name=M22 model=sg13_lv_pmos w=0.15u l=20u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 3040 -270 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3040 -240 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3080 -240 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3040 -210 0 0 {name=l35 sig_type=std_logic lab=VSL}
-T {as M18, starts VSL with the same
-current, so VSL stays at VCMI} 3100 -230 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ C {ipin.sym} -1500 -560 0 0 {name=p1 lab=OUTP}
 C {ipin.sym} -1500 -460 0 0 {name=p2 lab=OUTN}
 C {ipin.sym} -1160 -980 0 0 {name=p3 lab=VSH}
 C {ipin.sym} 1160 -980 0 1 {name=p4 lab=VSL}
+C {ipin.sym} 3200 -950 0 0 {name=p16 lab=VPRE}
+N 3200 -950 3340 -950 {lab=VPRE}
 C {ipin.sym} -1500 -1360 0 0 {name=p5 lab=R1A}
 C {ipin.sym} -1500 -1330 0 0 {name=p6 lab=P2}
 C {ipin.sym} -1500 -1300 0 0 {name=p7 lab=P2B}
@@ -418,13 +420,13 @@ N 3280 -720 3280 -680 {lab=TRIM}
 N 3280 -620 3280 -600 {lab=VSS}
 C {lab_pin.sym} 3280 -600 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -880 0 0 {name=M31 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
-T {ties the store to VSL
+T {ties the store to VPRE (VCMI)
 during the hold} 3200 -1020 0 0 0.2 0.2 {}
 N 3340 -850 3340 -720 {lab=TRIM}
 N 3340 -850 3480 -850 {lab=TRIM}
-N 3340 -910 3480 -910 {lab=VSL}
-N 3340 -910 3340 -950 {lab=VSL}
-C {lab_pin.sym} 3340 -950 0 0 {name=l94 sig_type=std_logic lab=VSL}
+N 3340 -910 3480 -910 {lab=VPRE}
+N 3340 -910 3340 -950 {lab=VPRE}
+C {lab_pin.sym} 3340 -950 0 0 {name=l94 sig_type=std_logic lab=VPRE}
 N 3300 -880 3270 -880 {lab=HOLD}
 C {lab_pin.sym} 3270 -880 0 0 {name=l95 sig_type=std_logic lab=HOLD}
 N 3340 -880 3380 -880 {lab=VSS}

@@ -23,6 +23,9 @@ T {VSH} -95 -76 0 0 0.15 0.15 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=VSL dir=in}
 L 4 -120 -50 -100 -50 {}
 T {VSL} -95 -56 0 0 0.15 0.15 {}
+B 5 -122.5 -37.5 -117.5 -32.5 {name=VPRE dir=in}
+L 4 -120 -35 -100 -35 {}
+T {VPRE} -95 -41 0 0 0.15 0.15 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=R1A dir=in}
 L 4 -120 -20 -100 -20 {}
 T {R1A} -95 -26 0 0 0.15 0.15 {}
