@@ -165,8 +165,10 @@ Servo comparator without headroom at ss_cold
    The servo's levels VSH and VSL first sat near VCMI, 0.6 V at ss_cold. Its PMOS-input
    comparator then had no headroom on 1.08 V and trimmed the wrong way, which left ISS at 4 to
    5 uA and a drop of 123 to 134 mV. VSL is now a single diode (about 0.3 V), and the hold
-   presets the trim store from a separate pin on VCMI. The servo then trims the right way at
-   ss_cold. For a while the pair fingers of the bias references sat on VSL, a quieter node than
+   presets the trim store from a separate pin on VCMI. At ss_cold ISS then fell to 2.6 to
+   2.7 uA and the drop to 100 to 105 mV, but the trim still ends below its preset while the drop
+   stays above the target, so the servo still loses decisions there. That cause is not found
+   yet. For a while the pair fingers of the bias references sat on VSL, a quieter node than
    VCMI, but with VSL at one diode they are back on VCMI, which moved the step figures by less
    than their limits at tt and ff_hot.
 
@@ -224,10 +226,10 @@ Common-mode servo
    1.58 uA at ff_hot, with drops of 42 to 47 mV.
 
 Start transient at ss_cold (open)
-   At ss_cold both outputs still fall about 60 mV in the first 10 ns of e1 with no differential
-   change, and the drop reads 100 to 105 mV. The cascodes carry only about 1.4 uA each at that
-   time, so the charge comes through CI1 from the inputs, which fall with the outputs. The cause
-   is not found yet.
+   At ss_cold the start transient reads 13 to 18 mV on small states and 59 to 67 mV on the
+   landings on +-52 mV, where both outputs fall together in the first 10 ns instead of one.
+   With ISS held near 2.6 uA by the servo fault above, the drop reads 66 to 75 mV on small
+   states and 100 to 126 mV on the landings.
 
 Clock generator
 ---------------
