@@ -190,19 +190,6 @@ Input common mode follows the drop
    a loop gain of about 0.6 at tt, so ISS in the step runs read 2.5 times the DC figure before
    the servo. The servo absorbs it.
 
-Hold counter lost its count without a clock
-   The benches start the clock 50 ns after the 2 us supply ramp. The dynamic shift register of
-   the power-on hold leaked while the clock stood still, and HOLD fell 1.8 us into the ramp. Its
-   four stages now have weak keepers, the single pass devices became transmission gates (an
-   NMOS alone passed 0.4 V at ss_cold, which counted one cycle), and the last keeper takes an
-   internal copy of HOLD, because the loaded HOLD line took a kick from the servo and the keeper
-   then turned it over. The hold ends at the second clock edge at all five corners.
-
-Step stimulus ramped its clock
-   The step benches' clock source rose linearly from 0 V to VDD over the first 2 us, because its
-   list of points started only at the first edge, and the hold counted that ramp as an edge.
-   The stimulus now holds CLK low until the first edge.
-
 Summing node reset kicked the held outputs
    The summing node's top plates were reset to VCM only in p1, while Cx1 rejoined the held first
    integrator outputs, and the held difference moved by 40 to 57 mV after e1 ended. The top
@@ -233,6 +220,27 @@ Start transient at ss_cold (open)
 
 Clock generator
 ---------------
+
+Hold counter lost its count without a clock
+   The benches start the clock 50 ns after the 2 us supply ramp. The dynamic shift register of
+   the power-on hold leaked while the clock stood still, and HOLD fell 1.8 us into the ramp. Its
+   four stages now have weak keepers, the single pass devices became transmission gates (an
+   NMOS alone passed 0.4 V at ss_cold, which counted one cycle), and the last keeper takes an
+   internal copy of HOLD, because the loaded HOLD line took a kick from the servo and the keeper
+   then turned it over. The hold ends at the second clock edge at all five corners.
+
+Step stimulus ramped its clock
+   The step benches' clock source rose linearly from 0 V to VDD over the first 2 us, because its
+   list of points started only at the first edge, and the hold counted that ramp as an edge.
+   The stimulus now holds CLK low until the first edge.
+
+Enable ended before the top plates opened
+   E1 fell on the clock edge, before P2 and P2D, so the top-plate and CS2 switches released
+   their charge onto outputs that nothing held. A third RC section behind P2D now ends E1, and
+   only then may p1 start, and the same holds for E2 at the end of p1. In the generator's own
+   bench E1 falls 0.90 to 1.77 ns after P2D and P1 rises 0.82 to 1.10 ns after E1 over the
+   three corners. The same rework removed the two kit flip-flops of the hold counter, the clock
+   buffer and the parallel inverter pairs (224 MOS before, 120 now).
 
 Kit delay cells too short and too costly
    A ``dlygate4sd1`` gave only 0.04 ns of P1D lag, and a ``dlygate4sd3`` switches about 30 fF.
@@ -386,6 +394,15 @@ Timestep too small
    failed on ``dc_error_tt``. The capacitors went back beside their sources, where the same
    runs had finished in two clean-clone sign-offs with the same figures, and they stay written
    out in each deck until the stops are removed at their cause.
+
+   With the reworked clock generator (RC timers read by small inverters, the hold counter a
+   dynamic shift register, 120 MOS against 224 before), the servo cell and the new first
+   integrator, every step run and every ``startup`` run of the clean-clone sign-off finished
+   (15 ``int1_step``, 3 ``int2_step``, 3 ``startup``). Two of the six ``dc`` runs still stopped,
+   both at +0.25 FS and both reported at CLK: tt at 15.6 us and ss_cold at 25.0 us. On its own
+   160-cycle deck the new clock generator took 0.47 of the old one's CPU at tt and 0.44 at
+   ss_cold, run side by side, and neither stopped. The ``dc`` runs that finished took 1468 to
+   1503 s of CPU each, and the whole sign-off about 186 CPU minutes.
 
 Tolerance check of the step deck
    The ``int1_step`` deck was rerun at tt without mismatch with tighter settings. Its figures

@@ -160,12 +160,15 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
        VREFP, VREFN, INP and INN). Pin capacitance alone did not stop the failures, see the
        design notes on solver settings.
      - Every run of every bench at every corner, in the sign-off run. A stopped run fails its row.
+       In the last clean-clone sign-off 28 of 30 runs finished, and the ``dc`` runs at +0.25 FS
+       stopped at tt and ss_cold (``modulator:spec:dc_error_tt`` in the pending list).
    * - C7
      - The 160-cycle deck took 32 to 62 CPU minutes at ss_cold.
      - serious
-     - Integration method and tolerances chosen per deck, see the design notes. Not met yet:
-       every faster setting stopped some long runs, so the ``dc`` deck keeps Gear with reltol
-       1e-4, and the budget stands in ``signoff/pending``.
+     - Integration method and tolerances chosen per deck, and a clock generator with about half
+       the devices (224 to 120 MOS). Not met yet: every faster setting stopped some long runs,
+       so the ``dc`` deck keeps Gear with reltol 1e-4 and its completed runs take 1468 to 1503 s
+       of CPU. The budget stands in ``signoff/pending``.
      - Each bench prints ``cpu_s``, and the README lists the slowest runs.
    * - C8
      - Wire estimates were drawn as MIM capacitors, which a drawn layout cannot match.

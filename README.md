@@ -7,12 +7,14 @@ channel of a hearable. It converts a differential input of up to ±0.5 V (full s
 
 The loop is a fully differential switched-capacitor CIFF loop. Both integrators use a cascoded
 NMOS dynamic amplifier whose outputs are held at VDD until all charge has moved onto the
-integrating capacitors, and which is then enabled with a switched tail. Two PMOS speed branches,
-mirrored 10x, carry most of the tail current into the cascode nodes, so the outputs see only the
-small net current ISS and the differential current. The cascodes sit on a dynamic bias node X.
-A servo in the first integrator senses the output common mode at the end of every enable and
-trims the speed-branch reference, so ISS stays positive and the common-mode drop stays near its
-target. A passive network sums the input and both integrator outputs onto a StrongARM comparator.
+integrating capacitors, and which is then enabled. Two PMOS speed branches carry most of the
+tail current into the cascode nodes, so the outputs see only the small net current ISS and the
+differential current. The branches run into a dump node through the reset and the tail from
+its second half, so every current is settled when the outputs are released. The mirrors that
+set ISS copy one tail finger and one branch finger, and a servo in the first integrator
+(`cmservo`) senses the output common mode before every enable ends and trims the speed-branch
+reference, so ISS stays positive and the common-mode drop stays near its target. The cascodes
+sit on a dynamic bias node X. A passive network sums the input and both integrator outputs onto a StrongARM comparator.
 
 ```
              +-----------+       +-----------+
@@ -31,35 +33,35 @@ target. A passive network sums the input and both integrator outputs onto a Stro
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone (the CI
-run of the commit that drew the leaf schematics and gave every bench pin its capacitance), on
-the schematic. The step-bench rows carry five mismatch samples at each corner.
+run of the commit that set the servo's levels one diode lower), on the schematic. The step-bench
+rows carry five mismatch samples at each corner, and each cell gives the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.055 to 0.093 % | 35 to 92 % | 1.8 to 2.2 % | open |
-| int1_gain_error (ss_cold) | 2.5 % | 8.3 to 53 % | 66 to 108 % | 77 to 91 % | open |
-| int1_cm_drop | 60 mV | 21 to 31 mV | 99 to 134 mV | 6.2 to 12.7 mV | open |
-| int1_overshoot | 5 % | 0.61 to 2.3 % | 0.32 to 10.2 % | 4.5 to 12.5 % | open |
-| int2_overshoot | 5 % | 0.12 % | run stopped at 5.7 us | 1.4 % | open |
-| startup | 8 cycles | 18 cycles | 8 cycles | 16 cycles | open |
-| noise (70 C, estimate) | 25 uV | 17.9 uV | 18.0 uV | 19.4 uV | met |
-| dc_error_tt, dc_error | 2 % | 0.05 % (+0.25), 0.0 % (-0.5) | 2.0 % (+0.25), 5.1 % (-0.5) | 0.19 % (+0.25), -0.5 run stopped at 21.8 us | dc_error_tt met, dc_error open |
-| power (tt) | 60 uW | 32.0 uW | 26.4 uW | 38.5 uW | met |
+| int1_settling | 0.1 % | 0.011 to 0.065 % | 0.80 to 1.95 % | 0.018 to 0.078 % | open |
+| int1_gain_error (ss_cold) | 2.5 % | | 1.22 to 2.29 % | | met on the schematic |
+| int1_cm_drop | 60 mV | 42.5 to 59.8 mV | 100 to 127 mV | 42.5 to 52.3 mV | open |
+| int1_overshoot | 5 % | 0.011 to 0.068 % | 0 % | 0.49 to 0.78 % | met on the schematic |
+| int2_overshoot | 5 % | 0 % | 0 % | 0 % | met |
+| startup | 8 cycles | never settles (X spread 25.8 mV) | 21 cycles | never settles (X spread 52.2 mV) | open |
+| noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
+| dc_error_tt, dc_error | 2 % | 1.1 % (-0.5), +0.25 run stopped at 15.6 us | 0.0 % (-0.5), +0.25 run stopped at 25.0 us | 1.7 % (+0.25), 1.7 % (-0.5) | open |
+| power (tt) | 60 uW | 43.0 uW (-0.5), +0.25 run stopped | 37.2 to 37.4 uW | 52.0 to 52.1 uW | open |
 
-The first integrator sits in the dead zone of a non-positive net tail current in almost every
-step run: ISS reads -0.14 to -0.02 uA at tt, -0.03 to 0.10 uA at ss_cold and -0.16 to -0.13 uA
-at ff_hot, because its servo drives ISS to near zero. At tt it still settles within the limit,
-but its gain is 8 to 53 % low, and at ss_cold it does not settle within e1. "Run stopped" means
-that ngspice ended the transient with `timestep too small` (see the design notes). At ff_hot
-the noise fixture freezes the first amplifier with no net tail current (0.8 uS of
-transconductance), so its amplifier term there is not a valid estimate.
+The first integrator now has its common-mode servo (`cmservo`), mirrors set by construction and
+the clock order that ends e1 after the top plates open. At tt and ff_hot the servo holds ISS at
+1.3 to 2.0 uA, the start transient reads 3.9 to 6.3 mV and the held output moves by 11 to 12 mV
+after e1. At ss_cold the servo still loses decisions and holds ISS at 2.6 to 3.5 uA, and the
+start transient of the landings on +-52 mV (62 to 73 mV) puts the drop and the settling over
+their limits. The X nodes follow the input common mode, which the output reset lifts by each
+cycle's drop, so they move by more than the 20 mV band of the start-up row. "Run stopped" means
+that ngspice ended the transient with `timestep too small` (see the design notes).
 
-The slowest runs of the sign-off on a clean clone of the commit that matched the servo comment
-to these runs were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1709 and
-1724 s of CPU at ss_cold (against a budget of 12 minutes), 1840 and 1857 s at tt and 1898 s at
-ff_hot. The 40-cycle `startup` runs took 427 to 473 s and the step runs 165 to 189 s each. The
-whole sign-off took about 236 CPU minutes and 32 minutes on 8 cores, against the
-specification's 150 CPU minutes. Its row figures equal those above.
+The slowest runs of the sign-off on a clean clone of the commit that set the servo's levels one
+diode lower were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1468 to 1503 s
+of CPU each for the runs that finished (against a budget of 12 minutes). The 40-cycle `startup`
+runs took 374 to 390 s and the step runs 150 to 179 s each. The whole sign-off took about 186
+CPU minutes, with two `dc` runs ending early, against the specification's 150 CPU minutes. All
 
 ## Verification
 
