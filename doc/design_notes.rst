@@ -202,6 +202,12 @@ Step figures read after the top plates opened
    had settled to 0.04 %. The step figures are read 7 ns before the end of the enable, before P2
    falls at every corner (P2 leads the end of e1 by 2.6 to 5.6 ns).
 
+Second integrator at ss_cold (open)
+   In the clean-clone sign-off ``int2_step`` gave at ss_cold a gain 43 % low and 19 % settling
+   error, against 1.5 to 1.8 % and 1.6 to 1.8 % at tt and ff_hot. Its top-plate switches to VCMI
+   and to its inputs are still NMOS only, as the first integrator's were before they became
+   CMOS. No row judges these figures, and its overshoot row is met at every corner.
+
 Common-mode servo
    The ``cmservo`` cell senses the output common mode through two 95 fF capacitors reset to VSH
    during r1a, compares it on the fall of P2 with a matched node reset to VSL, and moves a 1 pF
