@@ -167,8 +167,13 @@ Servo comparator without headroom at ss_cold
    5 uA and a drop of 123 to 134 mV. VSL is now a single diode (about 0.3 V), and the hold
    presets the trim store from a separate pin on VCMI. At ss_cold ISS then fell to 2.6 to
    2.7 uA and the drop to 100 to 105 mV, but the trim still ends below its preset while the drop
-   stays above the target, so the servo still loses decisions there. That cause is not found
-   yet. For a while the pair fingers of the bias references sat on VSL, a quieter node than
+   stays above the target, so the servo still loses decisions there. A rerun of one ss_cold
+   sample with the servo's nodes saved shows why. The first two enables after the hold still
+   leave both outputs at VDD, because the bias lines have not settled from the supply ramp at
+   that corner, so the first two search decisions read no drop and take the large packets the
+   wrong way. The later decisions are all right, but single steps of about 3 mV on the trim
+   store do not make up the loss within the bench. A longer hold or a bias that settles within
+   the ramp is the fix to try. For a while the pair fingers of the bias references sat on VSL, a quieter node than
    VCMI, but with VSL at one diode they are back on VCMI, which moved the step figures by less
    than their limits at tt and ff_hot.
 
