@@ -302,6 +302,13 @@ Drawn leaves
    the old netlist were rewritten. After the comparison the clock generator lost one inverter
    whose output drove nothing (``late10``).
 
+   The repairs of the first integrator then changed ``dynamp``, ``bias``, ``sumnet`` and
+   ``clkgen`` in their drawn schematics, and ``bias`` and ``clkgen`` were redrawn for their new
+   circuits. ``cmservo`` was drawn new, and its xschem netlist matched a hand-written netlist of
+   the same circuit device for device. A sorted diff of the device lines against the SPICE cut
+   that was simulated first showed only internal net and device names for ``dynamp`` and
+   ``bias``.
+
 Benches
 -------
 
