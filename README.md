@@ -33,7 +33,8 @@ sit on a dynamic bias node X. A passive network sums the input and both integrat
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone (the CI
-run of the commit that set the servo's levels one diode lower), on the schematic. The step-bench
+run of the commit that listed the open items from the run before it, whose figures it repeated
+exactly), on the schematic. The step-bench
 rows carry five mismatch samples at each corner, and each cell gives the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
@@ -57,11 +58,11 @@ their limits. The X nodes follow the input common mode, which the output reset l
 cycle's drop, so they move by more than the 20 mV band of the start-up row. "Run stopped" means
 that ngspice ended the transient with `timestep too small` (see the design notes).
 
-The slowest runs of the sign-off on a clean clone of the commit that set the servo's levels one
-diode lower were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1468 to 1503 s
+The slowest runs of that sign-off were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1468 to 1503 s
 of CPU each for the runs that finished (against a budget of 12 minutes). The 40-cycle `startup`
-runs took 374 to 390 s and the step runs 150 to 179 s each. The whole sign-off took about 186
-CPU minutes, with two `dc` runs ending early, against the specification's 150 CPU minutes. All
+runs took 374 to 390 s and the step runs 150 to 179 s each. The whole sign-off took about 189
+CPU minutes and 27 minutes on 8 cores, with two `dc` runs ending early, against the
+specification's 150 CPU minutes. All
 
 ## Verification
 
