@@ -60,9 +60,9 @@ that ngspice ended the transient with `timestep too small` (see the design notes
 
 The slowest runs of that sign-off were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1468 to 1503 s
 of CPU each for the runs that finished (against a budget of 12 minutes). The 40-cycle `startup`
-runs took 374 to 390 s and the step runs 150 to 179 s each. The whole sign-off took about 189
-CPU minutes and 27 minutes on 8 cores, with two `dc` runs ending early, against the
-specification's 150 CPU minutes. All
+runs took 374 to 390 s and the step runs 150 to 179 s each. The whole sign-off took 179 to 189
+CPU minutes in three clean-clone runs with the same figures (about 27 minutes on 8 cores), with
+two `dc` runs ending early, against the specification's 150 CPU minutes. All
 
 ## Verification
 
