@@ -422,6 +422,20 @@ Timestep too small
    ss_cold, run side by side, and neither stopped. The ``dc`` runs that finished took 1468 to
    1503 s of CPU each, and the whole sign-off about 186 CPU minutes.
 
+   Design runs of ``int1_step`` made while the circuit was brought up stopped the same way:
+   of two samples a corner, one tt run stopped at 6.65, 6.98, 8.31 or 8.49 us in four of the
+   cuts, one ff_hot run at 2.54 or 3.53 us and one ss_cold run at 2.88, 4.51 or 11.08 us, each
+   reported at CLK or IBIAS. Earlier ``dc`` runs of the previous circuit stopped at ff_hot
+   (-0.5 FS), ss_cold (+0.25 FS) and tt (+0.25 FS). Every stop is a failure of that run, not
+   a skipped row, and the stops are not removed at their cause yet.
+
+   Two weaknesses of the benches stand. The step decks write their stop time and measurement
+   instants out by hand (11.62, 11.472 and 11.542 us in ``int1_step``), though the stimulus
+   generator knows the cycle timing and could emit them as ``.csparam`` values. And the step
+   figures are read a fixed 7 ns before the enable ends, which holds for the present clock
+   generator at the three corners but would better be read from the fall of P2 (P1 for the
+   second integrator) itself.
+
 Tolerance check of the step deck
    The ``int1_step`` deck was rerun at tt without mismatch with tighter settings. Its figures
    moved by less than a tenth of each limit (0.01 % settling, 0.25 % gain, 6 mV drop, 0.5 %
