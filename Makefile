@@ -7,9 +7,9 @@ LEAVES := dynamp cmservo bias sumnet comparator clkgen
 LEVELS := int1 int2
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(LEVELS:%=cells/%.spice)
 
-.PHONY: all setup stimulus regenerated netlists test signoff tt clean
+.PHONY: all setup stimulus regenerated netlists layout picture test signoff tt clean
 
-all: netlists
+all: netlists layout
 
 # Netlist every leaf from its schematic, and rebuild the generated stimulus for comparison
 netlists: build/netlist/cells.spice regenerated
@@ -30,6 +30,16 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o build/netlist -N $*.spice $<
 	@test -s $@ || (echo "netlist of $* is empty"; exit 1)
 
+# Draw the first integrator with the kit's PCells
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: layout/int1.py build/netlist/cells.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+
+# Regenerate the committed picture of the layout
+picture: build/gds/int1.gds
+	GDS=build/gds/int1.gds PNG=doc/int1_layout.png KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/render_layout.py
+
 # One file with every cell once, for the benches
 build/netlist/cells.spice: $(NETLISTS) tools/merge_netlists.py
 	python3 tools/merge_netlists.py $@ $(NETLISTS)
@@ -45,7 +55,7 @@ test: setup
 tt: setup netlists
 	signoff sim signoff/modulator.toml dc --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/modulator.toml
 
 clean:

@@ -2,16 +2,17 @@
 
 * set the clock timing
 * R1A is keyed to the supply because the clock generator stretches it to 22 ns at ss_cold, the only corner at 1.08 V.
-.param tper=325.52n start=5n vcm=0.6
+.param tper=325.52n start=5n
 .param r1a_width={vdd < 1.15 ? 22n : 10n}
 .param t1_delay={start + 164.5n + r1a_width}
 .param t1_width={tper - 168.5n - r1a_width}
 
-* drive the supplies and the common mode
+* drive the supplies and the reference that precharges the summing node
 VDD VDD 0 {vdd}
 VDDC VDDC 0 {vdd}
-VCM VCMS 0 {vcm}
-RVCM VCMS VCM 1k
+VREFP REFPS 0 {vdd/2+0.25}
+RREFP REFPS VREFP 100
+CREFP VREFP 0 0.2p
 
 * drive the phases, starting inside P1 so that every node has a DC path
 VP1 P1S 0 pulse({vdd} 0 {start+158n} 1n 1n {tper-159n} {tper})
@@ -112,7 +113,7 @@ VX2N X2NS 0 pwl(
 RX2N X2NS X2N 1k
 
 * place the summing network and the comparator
-XSUM INP INN X1P X1N X2P X2N SUMP SUMN VCM P1 P1B P1D P1DB T1 T1B R1A R1AB VDD 0 sumnet
+XSUM INP INN X1P X1N X2P X2N SUMP SUMN VREFP P1 P1B P1D P1DB T1 T1B R1A R1AB VDD 0 sumnet
 XCMP SUMP SUMN R1A D DB DOUT VDDC 0 comparator
 
 * load the DAC switch gates and the bitstream pin
@@ -123,7 +124,7 @@ CDOUT DOUT 0 100f
 * start the output latch in a known state
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
-* resolve a 1 mV sum on a 0.6 V common mode, and give the floating plates a DC path
+* resolve a 1 mV sum on the reference's common mode, and give the floating plates a DC path
 .options method=gear reltol=1e-4 rshunt=1e12 num_threads=1
 .save v(sump) v(sumn) v(r1a) v(d) v(db) v(dout) v(vdd) i(vddc)
 

@@ -34,11 +34,11 @@ rd DS D 100
 rdb DBS DB 100
 
 * integrator under test
-XINT2 X1P X1N X2P X2N XB2 VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B DMP2B HOLD HOLDB VDD VSS int2
+XINT2 X1P X1N X2P X2N XB2 VCMI VBN2 VBA2 VBX P1 P1B P1DB P2 P2B P2DB RST2B E2 E2B DMP2B HOLD HOLDB VDD VSS int2
 
 * next stages as its load
 XINT1 INP INN VREFP VREFN D DB X2P X2N Y1P Y1N XB1 VCMI VSH VSL IBIAS VBA1 VBX P1 P1B P1D P1DB P2 P2B T1 T1B R1A RST1B E1 E1B DMP1B HOLD HOLDB TRIM1 VDD VSS int1
-XSUM INP INN X1P X1N X2P X2N SUMP SUMN VCMI P1 P1B P1D P1DB T1 T1B R1A R1AB VDD VSS sumnet
+XSUM INP INN X1P X1N X2P X2N SUMP SUMN VREFP P1 P1B P1D P1DB T1 T1B R1A R1AB VDD VSS sumnet
 XCMP SUMP SUMN R1A DQ DQB DOUT VDD VSS comparator
 cdout DOUT 0 100f
 

@@ -101,8 +101,8 @@ XM24 AP HOLD HC VSS sg13_lv_nmos w=4u l=0.13u
 XM25 AN HOLD HC VSS sg13_lv_nmos w=4u l=0.13u
 XM35 AP HOLDB HC VDD sg13_lv_pmos w=8u l=0.13u ; the supply ramp lifts the inputs through CI1, where only a PMOS conducts
 XM36 AN HOLDB HC VDD sg13_lv_pmos w=8u l=0.13u
-XM37 HC HC HC2 VSS sg13_lv_nmos w=48u l=1u ng=24 ; local clamp sinks the ramp current, wide so it ends near VCMI two cycles after the ramp
-XM38 HC2 HC2 VSS VSS sg13_lv_nmos w=48u l=1u ng=24
+XM37 HC HC HC2 VSS sg13_lv_nmos w=24u l=1u ng=12 ; local clamp sinks the ramp current and releases the inputs above VCMI by about the first drop
+XM38 HC2 HC2 VSS VSS sg13_lv_nmos w=24u l=1u ng=12
 
 * speed-branch reference, 4 uA from bias plus the servo's trim
 XM34 VBA VBA VDD VDD sg13_lv_pmos w=8u l=2u ng=4 ; four fingers of the 2u/2u branch finger, each branch mirrors it 3:1
@@ -111,10 +111,4 @@ XC53 P2 VBA cap_cmim w=5.8u l=5.8u ; 50 fF takes back the kick of the branch dra
 
 * common-mode servo
 XS OUTP OUTN VSH VSL VCMI R1A P2 P2B P1 P1B HOLD HOLDB VBA TRIM VDD VSS cmservo
-
-* wire estimates
-CWIRE1 AP VSS 20f ; wire estimate
-CWIRE2 AN VSS 20f ; wire estimate
-CWIRE3 OUTP VSS 30f ; wire estimate
-CWIRE4 OUTN VSS 30f ; wire estimate
 .ends

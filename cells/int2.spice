@@ -1,5 +1,5 @@
 * Second integrator
-.subckt int2 X1P X1N OUTP OUTN X VCMI VBN2 VBA2 VBX P1 P1DB P2 P2DB RST2B E2 E2B DMP2B HOLD HOLDB VDD VSS
+.subckt int2 X1P X1N OUTP OUTN X VCMI VBN2 VBA2 VBX P1 P1B P1DB P2 P2B P2DB RST2B E2 E2B DMP2B HOLD HOLDB VDD VSS
 
 * amplifier, its branches dumped through the reset and its tail on through r2
 * ISS is fixed by construction, without a servo.
@@ -26,10 +26,14 @@ XM1 BP P2DB X1N VDD sg13_lv_pmos w=2u l=0.13u ; first integrator output sits nea
 XM2 BN P2DB X1P VDD sg13_lv_pmos w=2u l=0.13u
 XM3 TP P2 VCMI VSS sg13_lv_nmos w=2u l=0.13u
 XM4 TN P2 VCMI VSS sg13_lv_nmos w=2u l=0.13u
+XM14 TP P2B VCMI VDD sg13_lv_pmos w=4u l=0.13u ; VCMI sits at 0.6 V at ss_cold, where an NMOS alone barely conducts
+XM15 TN P2B VCMI VDD sg13_lv_pmos w=4u l=0.13u
 
 * transfer in p1 with the bottom plates shorted
 XM5 TP P1 AP VSS sg13_lv_nmos w=2u l=0.13u
 XM6 TN P1 AN VSS sg13_lv_nmos w=2u l=0.13u
+XM16 TP P1B AP VDD sg13_lv_pmos w=4u l=0.13u ; the output reset lifts the inputs above the NMOS range at ss_cold
+XM17 TN P1B AN VDD sg13_lv_pmos w=4u l=0.13u
 XM7 BP P1DB BN VDD sg13_lv_pmos w=2u l=0.13u ; moves the differential charge and no common-mode charge
 
 * power-on hold of the inputs

@@ -207,11 +207,25 @@ Step figures read after the top plates opened
    had settled to 0.04 %. The step figures are read 7 ns before the end of the enable, before P2
    falls at every corner (P2 leads the end of e1 by 2.6 to 5.6 ns).
 
-Second integrator at ss_cold (open)
+Second integrator at ss_cold
    In the clean-clone sign-off ``int2_step`` gave at ss_cold a gain 43 % low and 19 % settling
    error, against 1.5 to 1.8 % and 1.6 to 1.8 % at tt and ff_hot. Its top-plate switches to VCMI
-   and to its inputs are still NMOS only, as the first integrator's were before they became
-   CMOS. No row judges these figures, and its overshoot row is met at every corner.
+   and to its inputs were NMOS only, as the first integrator's had been. They are now CMOS
+   (PMOS 4u/0.13u on P1B and P2B, two more ports of ``int2``). A design run of ``int2_step``
+   without mismatch then gave at ss_cold a gain error of 6.2 % and 6.2 % settling error, and at
+   tt and ff_hot 1.6 and 1.8 %, with the overshoot row met at every corner (0 to 0.08 %). No row
+   judges the gain or the settling of the second integrator.
+
+Input common mode after the hold
+   With the comparator repaired, the ``startup`` bench settled in 7 cycles at tt and ff_hot but
+   took 11 at ss_cold, where the input common mode crept up by about 1 mV a cycle for 30 cycles.
+   The hold releases the inputs at the clamp level with the outputs at VDD, but in steady state
+   CS1 holds the inputs near VCMI when P2 falls, with the outputs a drop below VDD. The first
+   enable therefore pulled the inputs 60 mV under their settled level at ss_cold, and only the
+   charge that CS1 shares each cycle (about a seventeenth) brought them back. The clamp's two
+   stacked diodes (XM37, XM38) were halved to 24u/1u, which raises the level they release by
+   about the first drop, and ``startup`` then gave 5 cycles at tt, ss_cold and ff_hot (design
+   runs without mismatch).
 
 Common-mode servo
    The ``cmservo`` cell senses the output common mode through two 95 fF capacitors reset to VSH
@@ -287,6 +301,123 @@ Hysteresis from the latch load
    repeated the previous decision. Two equal inverters with a low trip point now drive a NOR
    latch.
 
+Decisions after r1a, so the loop ran a cycle late
+   At tt and ff_hot the modulator did not toggle around a zero or DC input. Its bitstream ran in
+   blocks of 6 to 37 equal bits, the first integrator swung to +-300 mV, ten times its design
+   range, and its X node followed the input common mode over 80 to 170 mV, which the start-up
+   row read as "never settles". Only ss_cold gave a normal bitstream. The summing network's top
+   plates were precharged to VCMI, and the summing node then sat at 0.32 V at tt and 0.12 to
+   0.15 V at ff_hot, where the comparator's NMOS pair barely conducts. Its latch split 4 to
+   10 ns after the delayed clock at tt and 7 to 9 ns at ff_hot, so D often changed after r1a
+   had closed the decision latch and the DAC used the previous decision. A loop model with one
+   cycle of extra delay and clipped states gives the same blocks of equal bits. The comparator's
+   bench had hidden it, because it precharged the summing node from its own 0.6 V source.
+
+   The summing node is now precharged to VREFP (VCM + 0.25 V), a low-impedance node at which the
+   pair is well on at every corner, and the comparator's bench uses the same. Its decision then
+   takes 2.4 to 4.6 ns at the three corners and at both crossings (against 4.4 to 8.6 ns on
+   VCMI), with no wrong decision. VREFP takes the top plates' common-mode charge at the start of
+   r1b, which is a few tens of fC through the reference pin. The ``startup`` bench then gave 7
+   cycles at tt and ff_hot, where it had never settled.
+
+Corner crossings
+----------------
+
+Each small block's bench ran once, outside CI, at the three sign-off corners and at two
+crossings: X1 (ss, 0 C, 1.08 V, passives bcs) and X2 (ff, 70 C, 1.08 V, passives wcs). The runs
+went through ``signoff sim`` on a configuration that defines these five corners, one thread
+each. None stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+     - X1
+     - X2
+   * - ``clkgen`` timing
+     - met
+     - met
+     - met
+     - met
+     - hold of 3 cycles
+   * - ``comparator``, summing node on VREFP
+     - met, 3.0 ns
+     - met, 4.5 ns
+     - met, 2.4 ns
+     - met, 4.6 ns
+     - met, 3.2 ns
+   * - ``comparator``, summing node on VCMI
+     - met, 4.4 ns
+     - met, 4.8 ns
+     - 5 errors
+     - met, 4.8 ns
+     - met, 8.2 ns
+   * - ``cmservo`` offset, one sigma (1.5 mV)
+     - 1.37 mV
+     - 1.20 mV
+     - 2.65 mV
+     - 1.31 mV
+     - 2.00 mV
+   * - ``bias`` VSH - VSL (27 to 31 mV)
+     - 27.9 mV
+     - 30.0 mV
+     - 25.9 mV
+     - 24.6 mV
+     - 31.25 mV
+   * - ``bias`` settled after the supply (cycles)
+     - 7.5
+     - 13.3
+     - 4.4
+     - 10.8
+     - 6.9
+   * - input switch path (10 kOhm)
+     - met
+     - 19.1 kOhm
+     - met
+     - 19.1 kOhm
+     - met
+   * - transfer path (2.2 kOhm)
+     - 2.5 kOhm
+     - 19.2 kOhm
+     - met
+     - 19.2 kOhm
+     - met
+
+Hold of three cycles at X2
+   The power-on detector releases the hold counter 107 ns after the first clock edge at X2,
+   because its threshold node sits at 0.495 V at ff and 70 C (0.405 V at ss_cold) and its RC
+   node climbs slowly on wcs passives. The count then starts one edge late, so the hold lasts
+   three cycles. At X1 P1 follows the end of E1 by only 0.57 to 0.71 ns, the smallest margin of
+   the five corners. Both are recorded and not mended.
+
+Servo comparator offset at 70 C (open)
+   The servo's comparator offset grows as VSL falls, from 1.20 mV (VSL at 0.28 V) to 2.65 mV at
+   ff_hot and 2.00 mV at X2 (VSL at 0.14 V), over 10 or 20 samples each, against the plan's
+   1.5 mV. Its threshold follows VSH - VSL from the bias and spans 32.5 to 39.5 mV. The offset
+   of a PMOS pair that gains overdrive at a low input level is the likely cause, and it is not
+   isolated yet.
+
+Bias starts late
+   Alone on a 2 us supply ramp, the bias settles 4.4 to 13.3 cycles after the supply passes
+   90 %, while the hold lasts two. Its start-up device (M18, 0.15u/20u) feeds VCMI about
+   0.19 uA at ss_cold, and VCMI rises about 90 mV per us until the loop turns on. Within the
+   whole modulator other nodes help VCMI up, and the ``int1_step`` run at ss_cold has VCMI and
+   the tail line settled before the hold ends, but VSH - VSL reads 23.7 and 28.8 mV at the
+   first two enables against its settled 30.3 mV.
+
+Switch resistance at ss_cold (R6, open)
+   At ss and 1.08 V both devices of each mid-rail CMOS switch sit near their thresholds. The
+   input switch of ``int1`` (4u NMOS with 8u PMOS) reaches 9.3 kOhm at 0.552 V, and the input
+   path reads 19.1 kOhm with its 1 kOhm source (28.7 ns against 16 ns) at ss_cold and X1. The
+   transfer path, read as two transfer-side switches and one DAC switch, reads 19.2 kOhm at
+   ss_cold and X1 and 2.5 kOhm at tt against 2.2 kOhm. ``int1_step`` still meets the gain row at
+   ss_cold, because the charge has the whole phase to move, but its settling at ss_cold is not
+   met, and the switches are the first suspects there. Wider switches add charge injection, so
+   they are left for the next cut with the servo.
+
 Schematics
 ----------
 
@@ -308,6 +439,38 @@ Drawn leaves
    the same circuit device for device. A sorted diff of the device lines against the SPICE cut
    that was simulated first showed only internal net and device names for ``dynamp`` and
    ``bias``.
+
+Layout of the first integrator
+------------------------------
+
+``layout/int1.py`` draws ``int1`` with the kit's PCells (421 x 671 um). CI1 and CS1 share one
+8 x 8 array of 31.6 um units: the inner 6 x 6 is a checkerboard of the P and N halves of CI1,
+CS1P and CS1N sit side by side next to the centre, and a ring of 28 dummies with shorted plates
+tied to VSS surrounds them. Cg has its own 3 x 4 array with ten dummies. In ``dynamp`` the input
+pair is interleaved ABBAABBA and the branch mirror ABBAABBAABBA. The rest of ``int1`` sits in
+rows below the arrays, each row with its own zone of Metal3 tracks. The layout has no DRC
+error in the kit's deck and matches the schematic in LVS, and ``signoff/int1.toml`` extracts it.
+
+Wiring capacitance twenty times the estimate
+   The extraction puts 425 and 391 fF on AP and AN and 365 and 443 fF on OUTP and OUTN, where
+   the schematic carried 20 and 30 fF. Most of it is in the array: each unit's Metal5 bottom
+   plate adds about 11 fF to the substrate (180 fF on each output), and the TopMetal1 channels
+   of AP and AN couple 66 fF between them. The sides differ by 33 fF on the inputs and 78 fF on
+   the outputs, because each array direction has seven channels and the P side gets four. CS1
+   sits half a pitch below the centroid of CI1, which shifts c1 alike on both sides under a
+   vertical gradient. The estimates came out of the schematic once the block was drawn, so the
+   extraction now supplies these loads.
+
+First figures on the extracted cell
+   ``int1_step`` on the extracted ``int1`` (design run, no mismatch) gave a gain error of 0.22,
+   0.68 and 0.29 % at tt, ss_cold and ff_hot, but settling errors of 0.27, 1.33 and 0.22 % and
+   drops of 67, 96 and 58 mV, against 0.006, 1.14 and 0.008 % and 43, 96 and 40 mV on the
+   schematic. The servo settled ISS at 2.6 uA at tt instead of 1.2 uA. The unequal loads turn
+   part of the common-mode drop into a differential error, and the larger load slows the
+   settling. Each run took 214 to 225 s of CPU, 37 % more than on the schematic. The layout key
+   of ``int1`` is therefore not in ``signoff/modulator.toml`` yet (T4), and the rows that the
+   specification sets on the extracted first integrator stay open. Balancing the channels of
+   the array and putting CS1 on the centroid are the next layout steps.
 
 Benches
 -------

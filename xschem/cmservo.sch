@@ -50,11 +50,6 @@ N -1080 -890 -1120 -890 {lab=R1A}
 C {lab_pin.sym} -1120 -890 0 0 {name=l2 sig_type=std_logic lab=R1A}
 N -1040 -890 -1000 -890 {lab=VSS}
 C {lab_pin.sym} -1000 -890 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -960 -770 0 0 {name=CWIRE1 value=3f m=1}
-N -960 -740 -960 -720 {lab=VSS}
-C {lab_pin.sym} -960 -720 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {wire estimate,
-sense runs to the pair} -940 -700 0 0 0.2 0.2 {}
 
 T {Clocked comparator} -500 -1320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -1130 0 0 {name=M3 model=sg13_lv_pmos w=0.15u l=2u ng=1 m=1 spiceprefix=X}
@@ -235,11 +230,6 @@ N 960 -800 1040 -800 {lab=reference}
 N 1040 -800 1180 -800 {lab=reference}
 N 1180 -800 1300 -800 {lab=reference}
 C {lab_pin.sym} 900 -800 0 0 {name=l54 sig_type=std_logic lab=reference}
-C {devices/capa.sym} 960 -770 0 0 {name=CWIRE2 value=3f m=1}
-N 960 -740 960 -720 {lab=VSS}
-C {lab_pin.sym} 960 -720 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {wire estimate,
-matched to CWIRE1} 780 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1180 -700 0 0 {name=C3 model=cap_cmim w=7.9u l=7.9u m=1 spiceprefix=X}
 T {matched to C1, returned to VDD as the
 outputs are, so supply steps and kickback
@@ -293,11 +283,6 @@ N 2040 -640 2120 -640 {lab=drive}
 N 2120 -640 2280 -640 {lab=drive}
 N 2280 -640 2440 -640 {lab=drive}
 N 2440 -640 2600 -640 {lab=drive}
-C {devices/capa.sym} 2040 -610 0 0 {name=CWIRE4 value=5f m=1}
-N 2040 -580 2040 -560 {lab=VSS}
-C {lab_pin.sym} 2040 -560 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {wire estimate, the drive
-runs under every packet cap} 2060 -560 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1960 -700 0 0 {name=C5 model=cap_cmim w=2.55u l=2.55u m=1 spiceprefix=X}
 T {10 fF unit, always on, 6 mV on
@@ -364,10 +349,6 @@ N 2600 -840 2800 -840 {lab=packet}
 N 2800 -840 2980 -840 {lab=packet}
 N 2980 -840 3160 -840 {lab=packet}
 C {lab_wire.sym} 2040 -840 0 1 {name=l81 sig_type=std_logic lab=packet}
-C {devices/capa.sym} 2200 -870 2 0 {name=CWIRE3 value=2f m=1}
-N 2200 -900 2200 -920 {lab=VSS}
-C {lab_pin.sym} 2200 -920 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {wire estimate, packet} 2220 -900 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -780 0 0 {name=M26 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
 T {clamps the packet node
