@@ -42,9 +42,10 @@ XSUM INP INN X1P X1N X2P X2N SUMP SUMN VREFP P1 P1B P1D P1DB T1 T1B R1A R1AB VDD
 XCMP SUMP SUMN R1A DQ DQB DOUT VDD VSS comparator
 cdout DOUT 0 100f
 
-* Damp the trapezoidal rule and give every node 0.1 fF. With reltol cut to 1e-4 the step
-* figures moved by less than a tenth of their limits at tt.
-.options rshunt=1e9 xmu=0.3 cshunt=1e-16
+* Use Gear integration and give every node 0.1 fF. Damped trapezoidal integration stopped two
+* of fifteen sign-off runs near the end of the hold, and on a run where both finished the two
+* methods agreed within a tenth of each limit.
+.options rshunt=1e9 method=gear cshunt=1e-16
 
 .control
 set num_threads=1

@@ -243,6 +243,14 @@ Start transient at ss_cold (open)
    With ISS held near 2.6 uA by the servo fault above, the drop reads 66 to 75 mV on small
    states and 100 to 126 mV on the landings.
 
+   A later ``int1_step`` run at ss_cold (sample 1, trim store saved every 40 ns) shows the search
+   itself going wrong as well. The first packet moved the store by 23 mV, as 16 units should, but
+   the second moved it by 1 mV instead of about 11 mV, and the later ones by 2 to 5 mV. Each
+   packet first kicks the store by 10 to 25 mV and then settles back over about 150 ns, which
+   suggests that at ss_cold the packet capacitor shares its charge with the store through its
+   0.3u switches before its own level has settled. The packet circuit at ss_cold is the next
+   thing to mend in the servo.
+
 Clock generator
 ---------------
 
@@ -386,6 +394,32 @@ each. None stopped.
      - 19.2 kOhm
      - met
 
+Step benches at the crossings
+   ``int1_step`` and ``int2_step`` ran once without mismatch at both crossings. At X1 the first
+   integrator misses settling (0.184 %) and the drop (110 mV, start transient 56.8 mV), with ISS
+   at 2.68 uA, as at ss_cold. At X2 it misses only the drop (64.6 mV, start transient 8.5 mV,
+   ISS 2.35 uA). The gain error is 0.18 and 0.03 %, and the overshoot rows of both integrators
+   are met (0 to 0.004 %). The second integrator's settling error reads 2.6 and 4.8 % and its
+   gain error 2.5 and 4.5 %, with no row on them.
+
+Tail current at +-5 % (R2)
+   With the tail width of ``dynamp`` scaled by 1.05 and 0.95 (in both integrators), the servo
+   took back little of the change. ISS moved from 1.70 to 2.86 and 0.87 uA at tt and from 2.35
+   to 3.32 and 0.94 uA at X2. The +5 % runs read drops of 82 and 85 mV, and at X2 ISS left its
+   3 uA window. The -5 % runs read 35.7 and 34.3 mV. Settling, gain error and overshoot stayed
+   within their limits in all six runs, so the tail's tolerance is bounded by the common-mode
+   drop, and the servo's range and packet size (see the ss_cold note) set how much of it can be
+   taken back.
+
+Enable tripled at ss_cold (R4)
+   A copy of the stimulus generator lengthened the low phase of every cycle so that e1 lasted
+   397.6 ns (3.00 times 132.4 ns). The settling error fell from 0.54 to 0.0008 % and the gain
+   error from 0.42 to 0.25 %, so about 0.17 points of the gain error at ss_cold are incomplete
+   settling and 0.25 % remains once the transfer has settled. The longer enable also raised the
+   drop to 145 mV, so that remainder was read at a lower output common mode. Two more runs with
+   264.6 and 264.0 ns of extra low time stopped with ``timestep too small`` 6.8 ns after the
+   clock edge that ended a lengthened low phase, and only the 265.2 ns run finished.
+
 Hold of three cycles at X2
    The power-on detector releases the hold counter 107 ns after the first clock edge at X2,
    because its threshold node sits at 0.495 V at ff and 70 C (0.405 V at ss_cold) and its RC
@@ -468,9 +502,16 @@ First figures on the extracted cell
    schematic. The servo settled ISS at 2.6 uA at tt instead of 1.2 uA. The unequal loads turn
    part of the common-mode drop into a differential error, and the larger load slows the
    settling. Each run took 214 to 225 s of CPU, 37 % more than on the schematic. The layout key
-   of ``int1`` is therefore not in ``signoff/modulator.toml`` yet (T4), and the rows that the
+   of ``int1`` is therefore not in ``signoff/modulator.toml`` yet, and the rows that the
    specification sets on the extracted first integrator stay open. Balancing the channels of
    the array and putting CS1 on the centroid are the next layout steps.
+
+Timing of the ``dc`` deck on the extracted cell (T4)
+   The ``dc`` deck at ss_cold (-0.5 FS) with the extracted ``int1`` took 1708 s of CPU and
+   stopped with ``timestep too small`` at 53.2 of 54.2 us, while the same run on the schematic
+   took 1369 s and finished in the sign-off that ran beside it. With the layout key in place
+   every bench that holds the first integrator would grow by about a quarter to a third, and
+   the whole sign-off, already over its 150 CPU minutes, would leave CI's limit on two cores.
 
 Benches
 -------
@@ -591,6 +632,19 @@ Timestep too small
    reported at CLK or IBIAS. Earlier ``dc`` runs of the previous circuit stopped at ff_hot
    (-0.5 FS), ss_cold (+0.25 FS) and tt (+0.25 FS). Every stop is a failure of that run, not
    a skipped row, and the stops are not removed at their cause yet.
+
+   With the comparator repaired, the loop no longer runs through +-300 mV states, and all six
+   ``dc`` runs of the next clean-clone sign-off finished with Gear and ``reltol=1e-4``, in 1369
+   to 1453 s of CPU each. In design runs of the same loop, damped trapezoidal integration with a
+   0.1 fF shunt stopped three of six ``dc`` runs (at 6.5, 11.7 and 12.0 us), and Gear with
+   default tolerances stopped the tt +0.25 FS run at 6.8 us, so the ``dc`` deck keeps its
+   setting. Two of the fifteen ``int1_step`` runs of that sign-off stopped under damped
+   trapezoidal integration (tt sample 4 at 3.53 us, ss_cold sample 2 at 3.03 us, near the end of
+   the hold). Both finished with Gear and default tolerances in 180 s of CPU, against about
+   155 s for the trapezoidal runs. On tt sample 1, which finished both ways, Gear read 0.0236 %
+   settling, a 50.8 mV drop, a 5.07 mV start transient and 0.005 % gain error, against 0.0239 %,
+   51.3 mV, 5.83 mV and 0.00002 %, all within a tenth of their limits. The step decks now use
+   Gear with the 0.1 fF shunt.
 
    Two weaknesses of the benches stand. The step decks write their stop time and measurement
    instants out by hand (11.62, 11.472 and 11.542 us in ``int1_step``), though the stimulus

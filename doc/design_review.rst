@@ -29,20 +29,24 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - c1 = 1/16 (CI1 24 pF), ISS set by construction, and the ``cmservo`` cell, which senses
        the output common mode before e1 ends and trims the speed-branch reference one charge
        packet a cycle (see C3 and C4).
-     - ``int1_cm_drop`` row at every corner with five mismatch samples. The tail at +-5 % and the
-       ff, 70 C, 1.08 V run are not made yet (``modulator:spec:int1_cm_drop`` in the pending list).
+     - ``int1_cm_drop`` row at every corner with five mismatch samples. The runs with the tail at
+       +-5 % (tt and ff, 70 C, 1.08 V) were made: the +5 % runs read 82 and 85 mV, recorded in
+       the design notes and open in ``modulator:spec:int1_*``.
    * - R3
      - Cold start set the input common mode only through CS1 charge sharing, about 40 cycles.
      - serious
      - Power-on hold in ``clkgen`` for two cycles after the supply passes 90 %, with the inputs
-       of both integrators clamped near VCMI and the outputs held at VDD.
-     - ``startup`` row at every corner. It fails when the X nodes never settle.
+       of both integrators clamped and the outputs held at VDD. The first integrator's clamp
+       releases its inputs above VCMI by about the first drop.
+     - ``startup`` row at every corner (5 cycles at each in the clean-clone sign-off). It fails
+       when the X nodes never settle.
    * - R4
      - 33 dB of open-loop gain at ss_cold gives 2.46 % gain error against a 2.5 % limit.
      - serious
      - Gain fitted by least squares, Vo[n] = p Vo[n-1] + G (CS1/CI1) dV[n] - g X2[n].
      - Unit tests of the fit (p = 0.998, G = 0.975, both orders and polarities, truncated record
-       fails). ``int1_gain_error`` row at ss_cold. The run with e1 tripled is not made yet.
+       fails). ``int1_gain_error`` row at ss_cold. The run with e1 tripled at ss_cold left 0.25 %
+       of gain error against 0.42 % (design notes).
    * - R5
      - The noise budget left out the second integrator (25.4 uV against 25 uV).
      - serious
@@ -53,8 +57,9 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - serious
      - Switch widths chosen for the body effect of SG13G2 at mid-rail (an NMOS of 1 um passes
        12 kOhm at 0.6 V), and the gate load counted in ``power``.
-     - ``power`` row at tt. The switch-resistance sweep at ss_cold is not made yet
-       (``modulator:spec:power`` and the corner rows in the pending list).
+     - ``power`` row at tt. The switch-resistance sweep at ss_cold was made and misses its budget
+       (19.1 kOhm on the input path, 19.2 kOhm on the transfer path), recorded in the design
+       notes and in ``review_R6_switches`` of the pending list.
    * - R7
      - CI time over its aim (244 to 259 CPU minutes).
      - serious
@@ -174,7 +179,8 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - Wire estimates were drawn as MIM capacitors, which a drawn layout cannot match.
      - minor
      - Wire estimates are plain capacitors named ``CWIRE*``.
-     - LVS of the drawn first integrator, once it is drawn.
+     - LVS of the drawn first integrator in ``signoff/int1.toml``, whose schematic carries no
+       wire estimates now that the extraction supplies them.
    * - C9
      - The leaf schematics were written by a script from SPICE copies.
      - serious
@@ -208,4 +214,13 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - serious
      - The ``dc`` deck is timed at ss_cold, and again on the extracted first integrator before
        its layout key goes in.
-     - ``cpu_s`` of the ``dc`` runs in the CI log and the README.
+     - ``cpu_s`` of the ``dc`` runs in the CI log and the README. The extracted first integrator
+       made ``int1_step`` 37 % slower, and its layout key waits for the ``dc`` timing.
+   * - L1
+     - Found in the working circuit: the summing node was precharged to VCMI (0.32 V at tt,
+       0.12 to 0.15 V at ff_hot), where the comparator decided after r1a, so the DAC used the
+       previous decision and the loop ran in blocks of equal bits.
+     - serious
+     - The summing node is precharged to VREFP, and the comparator's bench does the same.
+     - ``comparator`` bench at the three corners and both crossings (decisions in 2.4 to
+       4.6 ns), ``startup`` and ``dc_error_tt`` rows.

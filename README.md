@@ -32,47 +32,53 @@ sit on a dynamic bias node X. A passive network sums the input and both integrat
 
 ## Results
 
-All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone (the CI
-run of the commit that listed the open items from the run before it, whose figures it repeated
-exactly), on the schematic. The step-bench
-rows carry five mismatch samples at each corner, and each cell gives the range over them.
+All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone, on the
+schematic. The step-bench rows carry five mismatch samples at each corner, and each cell gives
+the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.011 to 0.065 % | 0.80 to 1.95 % | 0.018 to 0.078 % | open |
-| int1_gain_error (ss_cold) | 2.5 % | | 1.22 to 2.29 % | | met on the schematic |
-| int1_cm_drop | 60 mV | 42.5 to 59.8 mV | 100 to 127 mV | 42.5 to 52.3 mV | open |
-| int1_overshoot | 5 % | 0.011 to 0.068 % | 0 % | 0.49 to 0.78 % | met on the schematic |
+| int1_settling | 0.1 % | 0.007 to 0.071 % | 0.39 to 0.73 % | 0.021 to 0.095 % | open |
+| int1_gain_error (ss_cold) | 2.5 % | | 0.33 to 0.54 % | | met on the schematic |
+| int1_cm_drop | 60 mV | 47.6 to 64.4 mV | 87 to 107 mV | 47.4 to 65.3 mV | open |
+| int1_overshoot | 5 % | 0.007 to 0.070 % | 0.001 to 0.074 % | 0.017 to 0.50 % | met on the schematic |
 | int2_overshoot | 5 % | 0 % | 0 % | 0 % | met |
-| startup | 8 cycles | never settles (X spread 25.8 mV) | 21 cycles | never settles (X spread 52.2 mV) | open |
+| startup | 8 cycles | 5 | 5 | 5 | met |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
-| dc_error_tt, dc_error | 2 % | 1.1 % (-0.5), +0.25 run stopped at 15.6 us | 0.0 % (-0.5), +0.25 run stopped at 25.0 us | 1.7 % (+0.25), 1.7 % (-0.5) | open |
-| power (tt) | 60 uW | 43.0 uW (-0.5), +0.25 run stopped | 37.2 to 37.4 uW | 52.0 to 52.1 uW | open |
+| dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.10 % (-0.5) | 0.10 % (+0.25), 0.24 % (-0.5) | met on the schematic |
+| power (tt) | 60 uW | 43.6 uW | 37.6 to 37.7 uW | 52.2 to 52.3 uW | met |
 
-The first integrator now has its common-mode servo (`cmservo`), mirrors set by construction and
-the clock order that ends e1 after the top plates open. At tt and ff_hot the servo holds ISS at
-1.3 to 2.0 uA, the start transient reads 3.9 to 6.3 mV and the held output moves by 11 to 12 mV
-after e1. At ss_cold the servo still loses decisions and holds ISS at 2.6 to 3.5 uA, and the
-start transient of the landings on +-52 mV (62 to 73 mV) puts the drop and the settling over
-their limits. The X nodes follow the input common mode, which the output reset lifts by each
-cycle's drop, so they move by more than the 20 mV band of the start-up row. "Run stopped" means
-that ngspice ended the transient with `timestep too small` (see the design notes).
+Two of the fifteen step runs (tt sample 4, ss_cold sample 2) stopped with `timestep too small`
+in that sign-off, under damped trapezoidal integration, and their rows count as open. The step
+decks have since moved to Gear, with which both runs finish. At ss_cold the servo leaves ISS
+high and the start transient of the landings reads 42 to 49 mV, which puts the drop and the
+settling over their limits. The largest landings at tt and ff_hot bring the drop to the limit.
 
-The slowest runs of that sign-off were the 160-cycle `dc` deck with Gear integration and reltol 1e-4: 1468 to 1503 s
-of CPU each for the runs that finished (against a budget of 12 minutes). The 40-cycle `startup`
-runs took 374 to 390 s and the step runs 150 to 179 s each. The whole sign-off took 179 to 189
-CPU minutes in three clean-clone runs with the same figures (about 27 minutes on 8 cores), with
-two `dc` runs ending early, against the specification's 150 CPU minutes. All
+The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
+`signoff/int1.toml`. Its extracted cell gives a gain error of 0.32 % at ss_cold in the same
+sign-off. Design runs on it read 0.27 % settling and a 67 mV drop at tt, because the array's
+wiring loads the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and
+78 fF, so its layout key is not yet in the modulator's configuration.
+
+The slowest runs of that sign-off were the 160-cycle `dc` runs with Gear integration and
+reltol 1e-4: 1369 to 1453 s of CPU each, against a budget of 12 minutes. The 40-cycle `startup`
+runs took about 360 s and the step runs 144 to 165 s each. The whole sign-off took about 210
+CPU minutes (about 38 minutes on 8 cores shared with other runs), against the specification's
+150 CPU minutes.
 
 ## Verification
 
-Every figure above comes from the schematic: the leaf cells are netlisted by xschem from their
-drawn schematics, the integrators and the top level are hand-written SPICE, and all of it is
-simulated in ngspice 45 with the kit's models, junction areas from the kit's MOS wrapper and
-estimated wire loads as plain capacitors. The first integrator is not drawn yet, so no figure comes
-from an extracted layout, and the rows that the specification sets on the extracted first
-integrator stand open in `signoff/pending`. The Python model, its agreement with the
-transistors and the sinc3 decimator are later work.
+The figures in the table come from the schematic: the leaf cells are netlisted by xschem from
+their drawn schematics, the integrators and the top level are hand-written SPICE, and all of it
+is simulated in ngspice 45 with the kit's models and junction areas from the kit's MOS wrapper.
+The leaves other than the first integrator's carry estimated wire loads as plain capacitors.
+The first integrator is drawn, and `signoff/int1.toml` runs DRC, LVS and extraction on it and
+its gain row on the extracted cell. The rows that the specification sets on the extracted first
+integrator stay open in `signoff/pending` until its layout key is in `signoff/modulator.toml`.
+Two planted faults in `signoff/int1.toml` check the checks: a checkerboard of CI1 written with
+a product instead of a sum, which LVS must refuse, and an N-side DAC plate wired to the wrong
+reference, which the gain row must catch. The Python model, its agreement with the transistors
+and the sinc3 decimator are later work.
 
 | Bench | Rows | What it runs |
 |---|---|---|
@@ -81,7 +87,7 @@ transistors and the sinc3 decimator are later work.
 | `int2_step` | int2_overshoot | Second integrator with its loads, two steps with the clock high stretched, ISS |
 | `noise` | noise | kT/C and .noise terms of both integrators at the transfer operating point with the first integrator trimmed to its settled ISS, an estimate that is not printed when gm1 or gm2 is under its budget |
 | `startup` | startup | Whole modulator from an unpowered supply, 40 cycles, X nodes and input common mode |
-| `clkgen`, `comparator` | none | Block benches, run outside CI at tt, ss_cold and ff_hot; their figures are listed at the end of each deck |
+| `clkgen`, `comparator` | none | Block benches, run outside CI at the three corners and at the two crossings; their results are in the design notes |
 
 ## Using it
 
