@@ -644,7 +644,9 @@ Timestep too small
    155 s for the trapezoidal runs. On tt sample 1, which finished both ways, Gear read 0.0236 %
    settling, a 50.8 mV drop, a 5.07 mV start transient and 0.005 % gain error, against 0.0239 %,
    51.3 mV, 5.83 mV and 0.00002 %, all within a tenth of their limits. The step decks now use
-   Gear with the 0.1 fF shunt.
+   Gear with the 0.1 fF shunt. In the clean-clone sign-off that followed, two other
+   ``int1_step`` runs stopped under Gear (ff_hot samples 4 and 5, at 10.4 and 9.8 us), so the
+   change moved the stops rather than removing them.
 
    Two weaknesses of the benches stand. The step decks write their stop time and measurement
    instants out by hand (11.62, 11.472 and 11.542 us in ``int1_step``), though the stimulus

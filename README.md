@@ -38,33 +38,33 @@ the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.007 to 0.071 % | 0.39 to 0.73 % | 0.021 to 0.095 % | open |
-| int1_gain_error (ss_cold) | 2.5 % | | 0.33 to 0.54 % | | met on the schematic |
-| int1_cm_drop | 60 mV | 47.6 to 64.4 mV | 87 to 107 mV | 47.4 to 65.3 mV | open |
-| int1_overshoot | 5 % | 0.007 to 0.070 % | 0.001 to 0.074 % | 0.017 to 0.50 % | met on the schematic |
+| int1_settling | 0.1 % | 0.007 to 0.070 % | 0.37 to 0.71 % | 0.021 to 0.040 % (3 runs) | open |
+| int1_gain_error (ss_cold) | 2.5 % | | 0.31 to 0.52 % | | met on the schematic |
+| int1_cm_drop | 60 mV | 46.7 to 64.0 mV | 86 to 105 mV | 46.9 to 64.8 mV (3 runs) | open |
+| int1_overshoot | 5 % | 0.007 to 0.072 % | 0.001 to 0.075 % | 0.017 to 0.51 % (3 runs) | open (two runs stopped) |
 | int2_overshoot | 5 % | 0 % | 0 % | 0 % | met |
 | startup | 8 cycles | 5 | 5 | 5 | met |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
 | dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.10 % (-0.5) | 0.10 % (+0.25), 0.24 % (-0.5) | met on the schematic |
 | power (tt) | 60 uW | 43.6 uW | 37.6 to 37.7 uW | 52.2 to 52.3 uW | met |
 
-Two of the fifteen step runs (tt sample 4, ss_cold sample 2) stopped with `timestep too small`
-in that sign-off, under damped trapezoidal integration, and their rows count as open. The step
-decks have since moved to Gear, with which both runs finish. At ss_cold the servo leaves ISS
-high and the start transient of the landings reads 42 to 49 mV, which puts the drop and the
-settling over their limits. The largest landings at tt and ff_hot bring the drop to the limit.
+Two of the fifteen step runs (ff_hot samples 4 and 5) stopped with `timestep too small` at
+10.4 and 9.8 us, and the rows on them count as open. The step decks use Gear integration, which
+finished the two runs that had stopped under damped trapezoidal integration in the sign-off
+before, but the stops moved to these two. At ss_cold the servo leaves ISS high and the start
+transient of the landings reads 41 to 48 mV, which puts the drop and the settling over their
+limits. The largest landings at tt and ff_hot bring the drop to 64 to 65 mV.
 
 The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
-`signoff/int1.toml`. Its extracted cell gives a gain error of 0.32 % at ss_cold in the same
+`signoff/int1.toml`. Its extracted cell gives a gain error of 0.30 % at ss_cold in the same
 sign-off. Design runs on it read 0.27 % settling and a 67 mV drop at tt, because the array's
 wiring loads the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and
 78 fF, so its layout key is not yet in the modulator's configuration.
 
 The slowest runs of that sign-off were the 160-cycle `dc` runs with Gear integration and
-reltol 1e-4: 1369 to 1453 s of CPU each, against a budget of 12 minutes. The 40-cycle `startup`
-runs took about 360 s and the step runs 144 to 165 s each. The whole sign-off took about 210
-CPU minutes (about 38 minutes on 8 cores shared with other runs), against the specification's
-150 CPU minutes.
+reltol 1e-4: 1394 to 1469 s of CPU each, against a budget of 12 minutes. The 40-cycle `startup`
+runs took about 360 s and the step runs 163 to 198 s each. The whole sign-off took about 225
+CPU minutes (39 minutes on 8 cores), against the specification's 150 CPU minutes.
 
 ## Verification
 
