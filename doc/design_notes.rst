@@ -633,6 +633,12 @@ Timestep too small
    (-0.5 FS), ss_cold (+0.25 FS) and tt (+0.25 FS). Every stop is a failure of that run, not
    a skipped row, and the stops are not removed at their cause yet.
 
+   Five runs kept from the design runs of earlier cuts also stopped and are failures of those
+   runs: ``int1_step`` at ss_cold sample 1 (11.08 us) and tt sample 2 (6.13 us), and the ``dc``
+   deck with damped trapezoidal integration and a 1 fF shunt at ff_hot -0.5 FS (10.05 us),
+   ss_cold +0.25 FS (1.92 us) and tt +0.25 FS (25.17 us), the last three listed in the table
+   above.
+
    With the comparator repaired, the loop no longer runs through +-300 mV states, and all six
    ``dc`` runs of the next clean-clone sign-off finished with Gear and ``reltol=1e-4``, in 1369
    to 1453 s of CPU each. In design runs of the same loop, damped trapezoidal integration with a

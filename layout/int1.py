@@ -901,22 +901,17 @@ def int1(amplifier):
     _, x1, y1, x2, y2 = ci["OUTP"]
     middle = array_x + 4 * PITCH_X - GAP_X / 2
     drop(cell, middle, array_y + (y1 + y2) / 2, hub, "OUTP", "Metal5")
-    for net in ("TP", "TN", "BP", "BN"):
-        name, x1, y1, x2, y2 = ci[net]
-        x = array_x + (x1 + x2) / 2
-        if name == "Metal3":
-            via(cell, array_x + x1, array_y + y1, array_x + x2, array_y + y1 + 0.6, "Metal3", "Metal4")
-        drop(cell, x, array_y + y1 + 0.3, hub, net)
-    _, x1, y1, x2, y2 = ci["VSS"]
-    drop(cell, array_x + (x1 + x2) / 2, array_y + (y1 + y2) / 2, hub, "VSS", "Metal5")
-    for net in ("GTP", "GTN", "GP", "GN"):
-        name, x1, y1, x2, y2 = cg[net]
-        x = resonator_x + (x1 + x2) / 2
-        if name == "Metal3":
-            via(cell, resonator_x + x1, array_y + y1, resonator_x + x2, array_y + y1 + 0.6, "Metal3", "Metal4")
-        drop(cell, x, array_y + y1 + 0.3, hub, net)
-    _, x1, y1, x2, y2 = cg["VSS"]
-    drop(cell, resonator_x + (x1 + x2) / 2, array_y + (y1 + y2) / 2, hub, "VSS", "Metal5")
+    def drop_plates(pins, left, nets):
+        for net in nets:
+            name, x1, y1, x2, y2 = pins[net]
+            if name == "Metal3":
+                via(cell, left + x1, array_y + y1, left + x2, array_y + y1 + 0.6, "Metal3", "Metal4")
+            drop(cell, left + (x1 + x2) / 2, array_y + y1 + 0.3, hub, net)
+        _, x1, y1, x2, y2 = pins["VSS"]
+        drop(cell, left + (x1 + x2) / 2, array_y + (y1 + y2) / 2, hub, "VSS", "Metal5")
+
+    drop_plates(ci, array_x, ("TP", "TN", "BP", "BN"))
+    drop_plates(cg, resonator_x, ("GTP", "GTN", "GP", "GN"))
 
     # place the small capacitors in the gaps between the drops
     caps = [("XC9", 36.0, "VDD", "VBA"), ("SXC10", 25.8, "TRIM", "VSS"), ("SXC1", 7.9, "s_sense", "OUTP"),
