@@ -40,11 +40,13 @@ set num_threads=1
 set wr_vecnames
 set numdgt=12
 save v(clk) v(vdd) v(xdsm.e1) v(xdsm.e2) v(xdsm.xb1) v(xdsm.xb2) v(xdsm.xint1.ap) v(xdsm.xint1.an) v(xdsm.xint1.xa.d1) v(xdsm.xint1.xa.cs)
-tran 1n 15.08u uic
+* 160 cycles, as in the dc deck, so the settled value is taken after the trim and the input
+* common mode have stopped moving
+tran 1n 54.2u uic
 
 * input pair drain-source voltage at mid-enable of the last cycle
 let vds = v(xdsm.xint1.xa.d1) - v(xdsm.xint1.xa.cs)
-meas tran pair_vds_v find vds at=15.0u
+meas tran pair_vds_v find vds at=54.06u
 
 let cm_in1 = (v(xdsm.xint1.ap) + v(xdsm.xint1.an))/2
 wrdata startup.txt v(clk) v(vdd) v(xdsm.e1) v(xdsm.e2) v(xdsm.xb1) v(xdsm.xb2) cm_in1

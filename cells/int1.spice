@@ -101,8 +101,8 @@ XM24 AP HOLD HC VSS sg13_lv_nmos w=4u l=0.13u
 XM25 AN HOLD HC VSS sg13_lv_nmos w=4u l=0.13u
 XM35 AP HOLDB HC VDD sg13_lv_pmos w=8u l=0.13u ; the supply ramp lifts the inputs through CI1, where only a PMOS conducts
 XM36 AN HOLDB HC VDD sg13_lv_pmos w=8u l=0.13u
-XM37 HC HC HC2 VSS sg13_lv_nmos w=24u l=1u ng=12 ; local clamp sinks the ramp current and releases the inputs above VCMI by about the first drop
-XM38 HC2 HC2 VSS VSS sg13_lv_nmos w=24u l=1u ng=12
+XM37 HC HC HC2 VSS sg13_lv_nmos w=36u l=1u ng=18 ; local clamp sinks the ramp current and releases the inputs near their settled level at the start of an enable
+XM38 HC2 HC2 VSS VSS sg13_lv_nmos w=36u l=1u ng=18
 
 * speed-branch reference, 4 uA from bias plus the servo's trim
 XM34 VBA VBA VDD VDD sg13_lv_pmos w=8u l=2u ng=4 ; four fingers of the 2u/2u branch finger, each branch mirrors it 3:1

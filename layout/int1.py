@@ -778,14 +778,14 @@ def int1(amplifier):
 
     # stack the rows from the bottom: the servo, then the switches and the logic
     plan = [
-        ("ptap1", ["SXM33", "SXM40", "SXM48", "SXM56", "SXM64", "SXM35", "SXM42", "SXM50", "SXM58", "SXM66",
-                   "SXM36", "SXM43", "SXM51", "SXM59", "SXM67", "SXM45", "SXM53", "SXM61", "SXM69",
-                   "SXM39", "SXM47", "SXM55", "SXM63", "SXM71"]),
+        ("ptap1", ["SXM72", "SXM33", "SXM40", "SXM48", "SXM56", "SXM64", "SXM74", "SXM35", "SXM42", "SXM50", "SXM58",
+                   "SXM66", "SXM75", "SXM36", "SXM43", "SXM51", "SXM59", "SXM67", "SXM77", "SXM80", "SXM45", "SXM53",
+                   "SXM61", "SXM69", "SXM79", "SXM39", "SXM47", "SXM55", "SXM63", "SXM71"]),
         ("ptap1", ["SXM1", "SXM2", "SXM4", "SXM11", "SXM12", "SXM13", "SXM14", "SXM9", "SXM10", "SXM16", "SXM18",
                    "SXM21", "SXM22", "SXM23", "SXM24", "SXM25", "SXM26", "SXM27", "SXM28", "SXM31", "SXM30"]),
         ("ntap1", ["SXM3", "SXM5", "SXM6", "SXM7", "SXM8", "SXM15", "SXM17", "SXM19", "SXM20", "SXM29", "SXM32",
-                   "SXM34", "SXM37", "SXM38", "SXM41", "SXM44", "SXM46", "SXM49", "SXM52", "SXM54",
-                   "SXM57", "SXM60", "SXM62", "SXM65", "SXM68", "SXM70"]),
+                   "SXM73", "SXM76", "SXM78", "SXM34", "SXM37", "SXM38", "SXM41", "SXM44", "SXM46", "SXM49", "SXM52",
+                   "SXM54", "SXM57", "SXM60", "SXM62", "SXM65", "SXM68", "SXM70"]),
         ("ptap1", ["XM37", "XM38"]),
         ("ptap1", ["XM7", "XM22", "XM5", "XM19", "XM1", "XM9", "XM11", "XM24", "XM25", "XM15", "XM13", "XM3",
                    "XM20", "XM6", "XM23", "XM8"]),

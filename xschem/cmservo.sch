@@ -401,27 +401,27 @@ N 3280 -720 3280 -680 {lab=TRIM}
 N 3280 -620 3280 -600 {lab=VSS}
 C {lab_pin.sym} 3280 -600 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -880 0 0 {name=M31 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
-T {ties the store to VPRE (VCMI)
-during the hold} 3200 -1020 0 0 0.2 0.2 {}
+T {ties the store to VPRE until
+select0 falls} 3200 -1020 0 0 0.2 0.2 {}
 N 3340 -850 3340 -720 {lab=TRIM}
 N 3340 -850 3480 -850 {lab=TRIM}
 N 3340 -910 3480 -910 {lab=VPRE}
 N 3340 -910 3340 -950 {lab=VPRE}
 C {lab_pin.sym} 3340 -950 0 0 {name=l94 sig_type=std_logic lab=VPRE}
-N 3300 -880 3270 -880 {lab=HOLD}
-C {lab_pin.sym} 3270 -880 0 0 {name=l95 sig_type=std_logic lab=HOLD}
+N 3300 -880 3270 -880 {lab=select0}
+C {lab_pin.sym} 3270 -880 0 0 {name=l95 sig_type=std_logic lab=select0}
 N 3340 -880 3380 -880 {lab=VSS}
 C {lab_pin.sym} 3380 -880 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -880 0 1 {name=M32 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
 T {matched to M31} 3540 -920 0 0 0.2 0.2 {}
-N 3520 -880 3550 -880 {lab=HOLDB}
-C {lab_pin.sym} 3550 -880 0 1 {name=l97 sig_type=std_logic lab=HOLDB}
+N 3520 -880 3550 -880 {lab=select0_n}
+C {lab_pin.sym} 3550 -880 0 1 {name=l97 sig_type=std_logic lab=select0_n}
 N 3480 -880 3440 -880 {lab=VDD}
 C {lab_pin.sym} 3440 -880 0 0 {name=l98 sig_type=std_logic lab=VDD}
 N 3460 -720 3460 -620 {lab=TRIM}
 N 3460 -620 3740 -620 {lab=TRIM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -720 0 0 {name=M30 model=sg13_lv_nmos w=0.6u l=50u ng=1 m=1 spiceprefix=X}
-T {0.6u/50u sinks about 0.19 uA at VSL, so the
+T {0.6u/50u sinks about 0.19 uA at VCMI, so the
 hold preset lands near ISS 1.5 uA through the
 six-fold branch mirror, and stays in strong
 inversion so the step is even} 3600 -1000 0 0 0.2 0.2 {}
@@ -432,11 +432,85 @@ C {lab_pin.sym} 3620 -670 0 1 {name=l99 sig_type=std_logic lab=VSS}
 N 3620 -720 3660 -720 {lab=VSS}
 C {lab_pin.sym} 3660 -720 0 1 {name=l100 sig_type=std_logic lab=VSS}
 
-T {Search steps} -1440 40 0 0 0.3 0.3 {}
-T {Stage 0 delays the release by one cycle. The p2 that ends as HOLD falls still has the amplifier in reset,
-so its decision is void, and the 16-unit step must follow the first real decision one cycle later.} -1440 80 0 0 0.2 0.2 {}
-N -1430 250 -1370 250 {lab=HOLD}
-C {lab_pin.sym} -1430 250 0 0 {name=l101 sig_type=std_logic lab=HOLD}
+T {Search steps} -2120 40 0 0 0.3 0.3 {}
+T {The delay stage and stage 0 hold the store on VPRE for two cycles after HOLD falls. The p2 that ends as HOLD falls
+has the amplifier in reset, and in the first enable after it X is still rising and the outputs barely fall, so both
+decisions are void. The 16-unit step follows the second enable, the first that the servo can judge.} -2120 80 0 0 0.2 0.2 {}
+N -2110 250 -2050 250 {lab=HOLD}
+C {lab_pin.sym} -2110 250 0 0 {name=l204 sig_type=std_logic lab=HOLD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 230 1 0 {name=M72 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
+N -2020 210 -2020 180 {lab=R1A}
+C {lab_pin.sym} -2020 180 0 0 {name=l205 sig_type=std_logic lab=R1A}
+N -2020 250 -2020 290 {lab=VSS}
+C {lab_pin.sym} -2020 290 0 0 {name=l206 sig_type=std_logic lab=VSS}
+N -1990 250 -1940 250 {lab=early}
+C {lab_wire.sym} -1965 250 0 0 {name=l207 sig_type=std_logic lab=early}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1900 190 0 0 {name=M73 model=sg13_lv_pmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1900 310 0 0 {name=M74 model=sg13_lv_nmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
+N -1920 190 -1940 190 {lab=early}
+N -1940 190 -1940 250 {lab=early}
+N -1940 250 -1940 310 {lab=early}
+N -1940 310 -1920 310 {lab=early}
+N -1880 220 -1880 250 {lab=early_n}
+N -1880 250 -1880 280 {lab=early_n}
+N -1880 250 -1790 250 {lab=early_n}
+C {lab_wire.sym} -1835 250 0 0 {name=l208 sig_type=std_logic lab=early_n}
+N -1880 160 -1880 130 {lab=VDD}
+C {lab_pin.sym} -1880 130 0 1 {name=l209 sig_type=std_logic lab=VDD}
+N -1880 190 -1840 190 {lab=VDD}
+C {lab_pin.sym} -1840 190 0 1 {name=l210 sig_type=std_logic lab=VDD}
+N -1880 340 -1880 370 {lab=VSS}
+C {lab_pin.sym} -1880 370 0 1 {name=l211 sig_type=std_logic lab=VSS}
+N -1880 310 -1840 310 {lab=VSS}
+C {lab_pin.sym} -1840 310 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1760 190 1 0 {name=M75 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1760 310 3 0 {name=M76 model=sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
+N -1790 210 -1790 250 {lab=early_n}
+N -1790 250 -1790 290 {lab=early_n}
+N -1730 210 -1730 250 {lab=delay_n}
+N -1730 250 -1730 290 {lab=delay_n}
+N -1760 170 -1760 150 {lab=P2B}
+C {lab_pin.sym} -1760 150 0 0 {name=l213 sig_type=std_logic lab=P2B}
+N -1760 210 -1760 235 {lab=VSS}
+C {lab_pin.sym} -1760 235 0 1 {name=l214 sig_type=std_logic lab=VSS}
+N -1760 290 -1760 265 {lab=VDD}
+C {lab_pin.sym} -1760 265 0 1 {name=l215 sig_type=std_logic lab=VDD}
+N -1760 330 -1760 350 {lab=P2}
+C {lab_pin.sym} -1760 350 0 0 {name=l216 sig_type=std_logic lab=P2}
+N -1730 250 -1640 250 {lab=delay_n}
+N -1640 250 -1520 250 {lab=delay_n}
+C {lab_wire.sym} -1585 250 0 0 {name=l217 sig_type=std_logic lab=delay_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1660 330 0 0 {name=M77 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
+N -1640 250 -1640 300 {lab=delay_n}
+N -1680 330 -1680 390 {lab=HOLD}
+C {lab_pin.sym} -1680 390 0 0 {name=l223 sig_type=std_logic lab=HOLD}
+N -1640 330 -1600 330 {lab=VSS}
+C {lab_pin.sym} -1600 330 0 1 {name=l224 sig_type=std_logic lab=VSS}
+N -1640 360 -1640 390 {lab=VSS}
+C {lab_pin.sym} -1640 390 0 1 {name=l225 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1480 190 0 0 {name=M78 model=sg13_lv_pmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1480 310 0 0 {name=M79 model=sg13_lv_nmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
+N -1500 190 -1520 190 {lab=delay_n}
+N -1520 190 -1520 250 {lab=delay_n}
+N -1520 250 -1520 310 {lab=delay_n}
+N -1520 310 -1500 310 {lab=delay_n}
+N -1460 220 -1460 250 {lab=delay}
+N -1460 250 -1460 280 {lab=delay}
+N -1460 250 -1370 250 {lab=delay}
+C {lab_wire.sym} -1415 250 0 0 {name=l218 sig_type=std_logic lab=delay}
+N -1460 160 -1460 130 {lab=VDD}
+C {lab_pin.sym} -1460 130 0 1 {name=l219 sig_type=std_logic lab=VDD}
+N -1460 190 -1420 190 {lab=VDD}
+C {lab_pin.sym} -1420 190 0 1 {name=l220 sig_type=std_logic lab=VDD}
+N -1460 340 -1460 370 {lab=VSS}
+C {lab_pin.sym} -1460 370 0 1 {name=l221 sig_type=std_logic lab=VSS}
+N -1460 310 -1420 310 {lab=VSS}
+C {lab_pin.sym} -1420 310 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {M72 samples HOLD in R1A,
+far from the CLK edge
+where HOLD falls} -2120 420 0 0 0.2 0.2 {}
+T {M73 to M79 as stage 0,
+M77 loads a one during the hold} -1900 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1340 230 1 0 {name=M33 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
 N -1340 210 -1340 180 {lab=R1A}
 C {lab_pin.sym} -1340 180 0 0 {name=l102 sig_type=std_logic lab=R1A}
@@ -476,8 +550,17 @@ N -1080 290 -1080 265 {lab=VDD}
 C {lab_pin.sym} -1080 265 0 1 {name=l112 sig_type=std_logic lab=VDD}
 N -1080 330 -1080 350 {lab=P2}
 C {lab_pin.sym} -1080 350 0 0 {name=l113 sig_type=std_logic lab=P2}
-N -1050 250 -840 250 {lab=select0_n}
-C {lab_wire.sym} -995 250 0 0 {name=l114 sig_type=std_logic lab=select0_n}
+N -1050 250 -960 250 {lab=select0_n}
+N -960 250 -840 250 {lab=select0_n}
+C {lab_wire.sym} -1005 250 0 0 {name=l114 sig_type=std_logic lab=select0_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 330 0 0 {name=M80 model=sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 spiceprefix=X}
+N -960 250 -960 300 {lab=select0_n}
+N -1000 330 -1000 390 {lab=HOLD}
+C {lab_pin.sym} -1000 390 0 0 {name=l226 sig_type=std_logic lab=HOLD}
+N -960 330 -920 330 {lab=VSS}
+C {lab_pin.sym} -920 330 0 1 {name=l227 sig_type=std_logic lab=VSS}
+N -960 360 -960 390 {lab=VSS}
+C {lab_pin.sym} -960 390 0 1 {name=l228 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 190 0 0 {name=M38 model=sg13_lv_pmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 310 0 0 {name=M39 model=sg13_lv_nmos w=0.5u l=1u ng=1 m=1 spiceprefix=X}
 N -820 190 -840 190 {lab=select0_n}
@@ -496,12 +579,11 @@ N -780 340 -780 370 {lab=VSS}
 C {lab_pin.sym} -780 370 0 1 {name=l118 sig_type=std_logic lab=VSS}
 N -780 310 -740 310 {lab=VSS}
 C {lab_pin.sym} -740 310 0 1 {name=l119 sig_type=std_logic lab=VSS}
-T {M33 samples in R1A,
-far from the CLK edge
-where HOLD falls} -1440 420 0 0 0.2 0.2 {}
-T {M34 to M39 0.5u/1u, their gates hold
+T {M80 loads a one during the hold,
+select0 releases the store} -1440 420 0 0 0.2 0.2 {}
+T {M34 to M39 and M73 to M79 0.5u/1u, their gates hold
 the dynamic nodes against leakage
-for a cycle, M36 and M37 minimum} -1240 420 0 0 0.2 0.2 {}
+for a cycle, M36, M37, M75 and M76 minimum} -1240 480 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -660 230 1 0 {name=M40 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
 N -660 210 -660 180 {lab=R1A}
