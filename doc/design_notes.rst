@@ -237,6 +237,50 @@ Common-mode servo
    ``int1_step`` (two samples a corner) it settled ISS at 1.27 to 1.37 uA at tt and 1.41 to
    1.58 uA at ff_hot, with drops of 42 to 47 mV.
 
+Start-up walk at tt and ff_hot
+   Judged over 160 cycles instead of 40, the ``startup`` deck read 52 cycles at tt and 44 at
+   ff_hot, and 5 at ss_cold (design runs on the schematic without mismatch). After cycle 5 X1
+   fell by 23 mV at tt and 30 mV at ff_hot, and the trim store walked for 25 to 50 cycles after
+   its search. The 40-cycle deck had read 5 cycles at every corner, because the last five
+   samples that set its settled value lay in the middle of that walk.
+
+   Two faults caused the walk. The clamp (XM37 and XM38 at 24u/1u) released the inputs 44 mV
+   (tt) and 48 mV (ff_hot) above the level they settle to at the start of an enable, and 20 mV
+   above it at ss_cold. Only CS1's charge sharing restores the input common mode, about a
+   seventeenth of the error a cycle, and the tail, whose drain sits near 0.15 V at ff_hot, draws
+   more current as the common source rises, which lengthens the decay to 40 to 80 cycles. X
+   follows the common source. In diagnostic runs at ff_hot (80 cycles) with the clamp replaced
+   by a source at VCMI plus 20, 45 and 70 mV, the row read 5, 36 and 44 cycles.
+
+   The servo's search also started one enable too early. In the first enable after the hold X
+   is still near 0.6 V, and the outputs fell by 12 mV at tt and not at all at ss_cold, so the
+   16-unit step went down at those corners. The search then ended near 0.51 V at every corner,
+   against settled trims of 0.61 V (tt), 0.57 V (ff_hot) and more than 0.73 V (ss_cold), and the
+   single steps that followed moved the drop and, through the reset, the input common mode.
+   With the store preset to 0.57 V at ff_hot and the clamp unchanged, the row still read 28
+   cycles, so the clamp level is the larger fault.
+
+   The servo now has a delay stage in front of stage 0 (M72 to M79), and its store stays on VPRE
+   until select0 falls (M80 loads a one during the hold), so the 16-unit step follows the
+   second enable. The clamp diodes are 36u/1u, which releases the inputs about 30 mV lower. The
+   160-cycle deck then read 5 cycles at ff_hot, with X1 within 7 mV of its settled value from
+   cycle 5 on. With the clamp unchanged and the servo's store preset from a replica, it read 38
+   cycles at tt and 30 at ff_hot.
+
+   A preset from a replica of the trim device was tried to centre the search. At 0.5 uA the
+   replica charged the store to only 0.26 to 0.46 V by the end of the preset, against about
+   0.62 V. At 2 uA the servo reached its target within the step bench, ISS fell to 0.74 uA at
+   ff_hot (sample 2) and the settling error read 0.21 %. The preset stays on VCMI, so at ff_hot
+   the search still ends about 65 mV below the settled trim, and single steps take about 25
+   cycles to reach it.
+
+   The step bench reads its landings about 30 cycles after the hold. With the inputs released
+   at their settled level, ISS at ss_cold is lower there and the settling error rises (samples
+   1 and 2 in design runs: 1.11 and 1.00 %, against 0.62 and 0.57 % before). The clamp alone
+   gives 1.04 % on sample 1, the delay stage alone 0.67 %. At ff_hot the same two samples read
+   0.031 and 0.018 % (0.038 and 0.021 % before), and the drop falls from 47 and 50 mV to 33 and
+   36 mV.
+
 Start transient at ss_cold (open)
    At ss_cold the start transient reads 13 to 18 mV on small states and 59 to 67 mV on the
    landings on +-52 mV, where both outputs fall together in the first 10 ns instead of one.

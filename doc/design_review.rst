@@ -35,9 +35,9 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
    * - R3
      - Cold start set the input common mode only through CS1 charge sharing, about 40 cycles.
      - serious
-     - Power-on hold in ``clkgen`` for two cycles after the supply passes 90 %, with the inputs
-       of both integrators clamped and the outputs held at VDD. The first integrator's clamp
-       releases its inputs above VCMI by about the first drop.
+     - Power-on hold in ``clkgen`` for two cycles after a 2 us supply ramp passes 90 %, with
+       the inputs of both integrators clamped and the outputs held at VDD. The first
+       integrator's clamp releases its inputs above VCMI by about the first drop.
      - ``startup`` row at every corner (5 cycles at each in the clean-clone sign-off). It fails
        when the X nodes never settle.
    * - R4
@@ -206,8 +206,8 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
    * - T3
      - A servo that starts from one end needs about 17 cycles.
      - serious
-     - The trim store sits on VSL during the hold, and the five cycles after it take packets of
-       16, 8, 4, 2 and 1 units.
+     - The trim store sits on VCMI during the hold and the first enable after it, and the five
+       cycles after that take packets of 16, 8, 4, 2 and 1 units.
      - ``startup`` row.
    * - T4
      - Seven 160-cycle runs at 12 minutes each leave about 4.5 s of CPU a cycle.
@@ -224,3 +224,9 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - The summing node is precharged to VREFP, and the comparator's bench does the same.
      - ``comparator`` bench at the three corners and both crossings (decisions in 2.4 to
        4.6 ns), ``startup`` and ``dc_error_tt`` rows.
+   * - L2
+     - Found in the working circuit: judged over 160 cycles, start-up read 52 cycles at tt and 44
+       at ff_hot.
+     - serious
+     - Wider input clamp, servo search after the second enable.
+     - ``startup`` row on a 160-cycle run.

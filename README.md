@@ -13,8 +13,9 @@ differential current. The branches run into a dump node through the reset and th
 its second half, so every current is settled when the outputs are released. The mirrors that
 set ISS copy one tail finger and one branch finger, and a servo in the first integrator
 (`cmservo`) senses the output common mode before every enable ends and trims the speed-branch
-reference, so ISS stays positive and the common-mode drop stays near its target. The cascodes
-sit on a dynamic bias node X. A passive network sums the input and both integrator outputs onto a StrongARM comparator.
+reference, so ISS stays positive. The drop settles above the servo's target, and the
+`int1_cm_drop` row is open. The cascodes sit on a dynamic bias node X. A passive network sums
+the input and both integrator outputs onto a StrongARM comparator.
 
 ```
              +-----------+       +-----------+
@@ -59,7 +60,8 @@ The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
 `signoff/int1.toml`. Its extracted cell gives a gain error of 0.30 % at ss_cold in the same
 sign-off. Design runs on it read 0.27 % settling and a 67 mV drop at tt, because the array's
 wiring loads the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and
-78 fF, so its layout key is not yet in the modulator's configuration.
+78 fF, so its layout key is not yet in the modulator's configuration. On the extracted first
+integrator, int1_settling and int1_cm_drop fail at tt, ss_cold and ff_hot.
 
 The slowest runs of that sign-off were the 160-cycle `dc` runs with Gear integration and
 reltol 1e-4: 1394 to 1469 s of CPU each, against a budget of 12 minutes. The 40-cycle `startup`
@@ -86,7 +88,7 @@ and the sinc3 decimator are later work.
 | `int1_step` | int1_settling, int1_gain_error, int1_cm_drop, int1_overshoot | First integrator with the clock generator, its servo and its real loads, runs of small states that end in landings on +52, -52 and +52 mV, two of them with the clock low stretched by 200 ns for the true final value, least-squares fit of leak, gain and g, start transient, held-output change, ISS and servo trim |
 | `int2_step` | int2_overshoot | Second integrator with its loads, two steps with the clock high stretched, ISS |
 | `noise` | noise | kT/C and .noise terms of both integrators at the transfer operating point with the first integrator trimmed to its settled ISS, an estimate that is not printed when gm1 or gm2 is under its budget |
-| `startup` | startup | Whole modulator from an unpowered supply, 40 cycles, X nodes and input common mode |
+| `startup` | startup | Whole modulator from an unpowered supply, 160 cycles, X nodes and input common mode. Start-up figures hold for a supply ramp from 0 V to VDD in 2 us, with CLK running by the end of the ramp. A slower ramp (20 us) ends the power-on hold before the supply is up and fails the start-up row. |
 | `clkgen`, `comparator` | none | Block benches, run outside CI at the three corners and at the two crossings; their results are in the design notes |
 
 ## Using it
@@ -128,7 +130,7 @@ corner, as CI does (`.ci/run`).
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | Single supply |
+| VDD, VSS | supply | 1.08 to 1.32 V | Single supply. Start-up figures hold for a supply ramp from 0 V to VDD in 2 us, with CLK running by the end of the ramp. A slower ramp (20 us) ends the power-on hold before the supply is up and fails the start-up row. |
 | CLK | input | 0 to VDD, 50 % duty | 3.072 MHz clock |
 | IBIAS | input | 1 uA into the pin | Bias current |
 | VREFP, VREFN | input | VDD/2 ± 0.25 V | Reference, VREFP - VREFN = 0.5 V |
