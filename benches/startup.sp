@@ -32,8 +32,9 @@ cdout DOUT 0 100f
 XDSM CLK IBIAS VREFP VREFN INP INN DOUT VDD VSS dsm
 
 * Gear with reltol 1e-4, as in the dc deck, because faster settings stopped the long runs at
-* clock edges
-.options rshunt=1e9 method=gear reltol=1e-4
+* clock edges. The 0.1 fF shunt on every node, as in the step decks, lets the 160-cycle runs at
+* tt and ss_cold finish, which stopped at 11.7 and 24.4 us without it.
+.options rshunt=1e9 method=gear reltol=1e-4 cshunt=1e-16
 
 .control
 set num_threads=1

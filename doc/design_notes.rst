@@ -281,6 +281,14 @@ Start-up walk at tt and ff_hot
    0.031 and 0.018 % (0.038 and 0.021 % before), and the drop falls from 47 and 50 mV to 33 and
    36 mV.
 
+   In the clean-clone sign-off that followed, the 160-cycle ``startup`` runs at tt and ss_cold
+   stopped with ``timestep too small`` at 11.67 and 24.37 us, at the same instants as the
+   design runs of the same circuit, and ff_hot read 5 cycles. With a 0.1 fF shunt on every node,
+   as in the step decks, the generated decks finished at all three corners and read 5 cycles at
+   each. At ss_cold the input common mode at mid-enable then alternated with the loop's state by
+   24 mV, which the start-up measurement took for a node that never settles, so it is now logged
+   with its spread and no longer judged. Only the X nodes make the row.
+
 Start transient at ss_cold (open)
    At ss_cold the start transient reads 13 to 18 mV on small states and 59 to 67 mV on the
    landings on +-52 mV, where both outputs fall together in the first 10 ns instead of one.

@@ -38,8 +38,8 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - Power-on hold in ``clkgen`` for two cycles after a 2 us supply ramp passes 90 %, with
        the inputs of both integrators clamped and the outputs held at VDD. The first
        integrator's clamp releases its inputs above VCMI by about the first drop.
-     - ``startup`` row at every corner (5 cycles at each in the clean-clone sign-off). It fails
-       when the X nodes never settle.
+     - ``startup`` row at every corner over 160 cycles (5 cycles at each). It fails when the X
+       nodes never settle.
    * - R4
      - 33 dB of open-loop gain at ss_cold gives 2.46 % gain error against a 2.5 % limit.
      - serious

@@ -28,11 +28,21 @@ def supply_ready_time(supply, vdd):
     return float(ready[0])
 
 
+def last_level(values):
+    """Median and spread in mV of the samples that define the settled value."""
+    last = values[-SETTLED_SAMPLES:]
+    return float(np.median(last)), 1000 * float(np.ptp(last))
+
+
+def settled_level(node, enable, vdd):
+    """Median and spread in mV of a node's last mid-enable samples, judged against nothing."""
+    return last_level(mid_enable_samples(node, enable, vdd)[1])
+
+
 def settle_cycles(node, enable, clk, supply, vdd):
     """Clock cycles from the supply passing 90 % until the node stays within the band."""
     times, values = mid_enable_samples(node, enable, vdd)
-    settled = float(np.median(values[-SETTLED_SAMPLES:]))
-    spread_mv = 1000 * float(np.ptp(values[-SETTLED_SAMPLES:]))
+    settled, spread_mv = last_level(values)
     if spread_mv > SETTLED_MV:
         raise WaveformError(f"never settles: the last {SETTLED_SAMPLES} samples spread {spread_mv:.1f} mV")
     outside = np.nonzero(np.abs(values - settled) * 1000 > SETTLED_MV)[0]

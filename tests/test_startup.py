@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from dsm.startup import settle_cycles
+from dsm.startup import settle_cycles, settled_level
 from dsm.waves import WaveformError
 
 PERIOD = 325.52e-9
@@ -62,3 +62,21 @@ def test_supply_never_ready_fails():
     node, enable, clk, supply = record(30, lambda n: 0.8)
     with pytest.raises(WaveformError, match="90 %"):
         settle_cycles(node, enable, clk, (supply[0], supply[1] * 0.5), VDD)
+
+
+def test_settled_level_of_an_alternating_node():
+    # Cycles 25 to 29 give the last five samples, three of them from odd cycles
+    even_low = record(30, lambda n: 0.79 if n % 2 == 0 else 0.81)
+    even_high = record(30, lambda n: 0.81 if n % 2 == 0 else 0.79)
+    level, spread_mv = settled_level(even_low[0], even_low[1], VDD)
+    assert level == pytest.approx(0.81)
+    assert spread_mv == pytest.approx(20.0)
+    level, spread_mv = settled_level(even_high[0], even_high[1], VDD)
+    assert level == pytest.approx(0.79)
+    assert spread_mv == pytest.approx(20.0)
+
+
+def test_settled_level_short_record_fails():
+    waves = record(4, lambda n: 0.8)
+    with pytest.raises(WaveformError, match="too few"):
+        settled_level(waves[0], waves[1], VDD)

@@ -39,34 +39,42 @@ the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.007 to 0.070 % | 0.37 to 0.71 % | 0.021 to 0.040 % (3 runs) | open |
-| int1_gain_error (ss_cold) | 2.5 % | | 0.31 to 0.52 % | | met on the schematic |
-| int1_cm_drop | 60 mV | 46.7 to 64.0 mV | 86 to 105 mV | 46.9 to 64.8 mV (3 runs) | open |
-| int1_overshoot | 5 % | 0.007 to 0.072 % | 0.001 to 0.075 % | 0.017 to 0.51 % (3 runs) | open (two runs stopped) |
-| int2_overshoot | 5 % | 0 % | 0 % | 0 % | met |
-| startup | 8 cycles | 5 | 5 | 5 | met |
+| int1_settling | 0.1 % | 0.018 to 0.058 % (4 runs) | 0.68 to 1.14 % | 0.018 to 0.083 % | open |
+| int1_gain_error (ss_cold) | 2.5 % | | 0.47 to 0.81 % | | met on the schematic |
+| int1_cm_drop | 60 mV | 33.4 to 43.8 mV (4 runs) | 84 to 103 mV | 33.1 to 50.1 mV | open |
+| int1_overshoot | 5 % | 0.019 to 0.15 % (4 runs) | 0 to 0.028 % | 0.46 to 0.77 % | open (one run stopped) |
+| int2_overshoot | 5 % | 0 % | 0 % | 0.006 % | met |
+| startup (160 cycles) | 8 cycles | 5 | 5 | 5 | met, see below |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
-| dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.10 % (-0.5) | 0.10 % (+0.25), 0.24 % (-0.5) | met on the schematic |
-| power (tt) | 60 uW | 43.6 uW | 37.6 to 37.7 uW | 52.2 to 52.3 uW | met |
+| dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.096 % (-0.5) | 0.14 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.24 % (-0.5) | met on the schematic |
+| power (tt) | 60 uW | 43.5 uW | 37.5 to 37.6 uW | 52.1 to 52.3 uW | met |
 
-Two of the fifteen step runs (ff_hot samples 4 and 5) stopped with `timestep too small` at
-10.4 and 9.8 us, and the rows on them count as open. The step decks use Gear integration, which
-finished the two runs that had stopped under damped trapezoidal integration in the sign-off
-before, but the stops moved to these two. At ss_cold the servo leaves ISS high and the start
-transient of the landings reads 41 to 48 mV, which puts the drop and the settling over their
-limits. The largest landings at tt and ff_hot bring the drop to 64 to 65 mV.
+One of the fifteen step runs (tt sample 1) stopped with `timestep too small` at 7.3 us, and the
+rows on it count as open. At ss_cold the servo leaves ISS at 1.9 to 2.7 uA and the start
+transient of the landings reads 43 to 48 mV, which puts the drop and the settling over their
+limits. At tt and ff_hot every finished run meets the settling and drop limits.
+
+In that sign-off the 160-cycle `startup` runs at tt and ss_cold stopped with `timestep too
+small` at 11.7 and 24.4 us, and ff_hot read 5 cycles. The deck now adds a 0.1 fF shunt on every
+node, and the start-up figures in the table come from runs of the decks that `signoff`
+generates from it, made after the sign-off, which finished at all three corners.
 
 The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
-`signoff/int1.toml`. Its extracted cell gives a gain error of 0.30 % at ss_cold in the same
-sign-off. Design runs on it read 0.27 % settling and a 67 mV drop at tt, because the array's
-wiring loads the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and
-78 fF, so its layout key is not yet in the modulator's configuration. On the extracted first
-integrator, int1_settling and int1_cm_drop fail at tt, ss_cold and ff_hot.
+`signoff/int1.toml`. Its extracted cell gives a gain error of 0.50 % at ss_cold in the same
+sign-off, with 1.02 % settling and a 97.3 mV drop. Design runs on it before the present servo
+and input clamp read 0.27 % settling and a 67 mV drop at tt, because the array's wiring loads
+the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and 78 fF, so its
+layout key is not yet in the modulator's configuration. On the extracted first integrator,
+int1_settling and int1_cm_drop fail at tt, ss_cold and ff_hot. That was found before the
+present servo and input clamp, and since then only the ss_cold run above has been made on the
+extracted cell.
 
 The slowest runs of that sign-off were the 160-cycle `dc` runs with Gear integration and
-reltol 1e-4: 1394 to 1469 s of CPU each, against a budget of 12 minutes. The 40-cycle `startup`
-runs took about 360 s and the step runs 163 to 198 s each. The whole sign-off took about 225
-CPU minutes (39 minutes on 8 cores), against the specification's 150 CPU minutes.
+reltol 1e-4: 1954 to 2051 s of CPU each, against a budget of 12 minutes, and the step runs took
+126 to 330 s each. The 160-cycle `startup` runs with the shunt took 1784 to 1814 s in the runs
+after the sign-off. The whole sign-off took
+about 334 CPU minutes (82 minutes on 8 cores, with design runs sharing the machine for part of
+it), against the specification's 150 CPU minutes.
 
 ## Verification
 
