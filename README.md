@@ -72,9 +72,8 @@ extracted cell.
 The slowest runs of that sign-off were the 160-cycle `dc` runs with Gear integration and
 reltol 1e-4: 1954 to 2051 s of CPU each, against a budget of 12 minutes, and the step runs took
 126 to 330 s each. The 160-cycle `startup` runs with the shunt took 1784 to 1814 s in the runs
-after the sign-off. The whole sign-off took
-about 334 CPU minutes (82 minutes on 8 cores, with design runs sharing the machine for part of
-it), against the specification's 150 CPU minutes.
+after the sign-off. The whole sign-off took about 334 CPU minutes (82 minutes on 8 cores, with
+design runs sharing the machine for part of it), against the specification's 150 CPU minutes.
 
 ## Verification
 
