@@ -284,8 +284,8 @@ Start-up walk at tt and ff_hot
    In the clean-clone sign-off that followed, the 160-cycle ``startup`` runs at tt and ss_cold
    stopped with ``timestep too small`` at 11.67 and 24.37 us, at the same instants as the
    design runs of the same circuit, and ff_hot read 5 cycles. With a 0.1 fF shunt on every node,
-   as in the step decks, the generated decks finished at all three corners and read 5 cycles at
-   each. At ss_cold the input common mode at mid-enable then alternated with the loop's state by
+   as in the step decks, the next clean-clone sign-off finished all three runs and read 5 cycles
+   at each. At ss_cold the input common mode at mid-enable then alternated with the loop's state by
    24 mV, which the start-up measurement took for a node that never settles, so it is now logged
    with its spread and no longer judged. Only the X nodes make the row.
 

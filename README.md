@@ -44,7 +44,7 @@ the range over them.
 | int1_cm_drop | 60 mV | 33.4 to 43.8 mV (4 runs) | 84 to 103 mV | 33.1 to 50.1 mV | open |
 | int1_overshoot | 5 % | 0.019 to 0.15 % (4 runs) | 0 to 0.028 % | 0.46 to 0.77 % | open (one run stopped) |
 | int2_overshoot | 5 % | 0 % | 0 % | 0.006 % | met |
-| startup (160 cycles) | 8 cycles | 5 | 5 | 5 | met, see below |
+| startup (160 cycles) | 8 cycles | 5 | 5 | 5 | met |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
 | dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.096 % (-0.5) | 0.14 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.24 % (-0.5) | met on the schematic |
 | power (tt) | 60 uW | 43.5 uW | 37.5 to 37.6 uW | 52.1 to 52.3 uW | met |
@@ -54,10 +54,8 @@ rows on it count as open. At ss_cold the servo leaves ISS at 1.9 to 2.7 uA and t
 transient of the landings reads 43 to 48 mV, which puts the drop and the settling over their
 limits. At tt and ff_hot every finished run meets the settling and drop limits.
 
-In that sign-off the 160-cycle `startup` runs at tt and ss_cold stopped with `timestep too
-small` at 11.7 and 24.4 us, and ff_hot read 5 cycles. The deck now adds a 0.1 fF shunt on every
-node, and the start-up figures in the table come from runs of the decks that `signoff`
-generates from it, made after the sign-off, which finished at all three corners.
+The `startup` deck carries a 0.1 fF shunt on every node, as the step decks do, because without
+it the 160-cycle runs at tt and ss_cold stopped with `timestep too small` at 11.7 and 24.4 us.
 
 The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
 `signoff/int1.toml`. Its extracted cell gives a gain error of 0.50 % at ss_cold in the same
@@ -69,11 +67,10 @@ int1_settling and int1_cm_drop fail at tt, ss_cold and ff_hot. That was found be
 present servo and input clamp, and since then only the ss_cold run above has been made on the
 extracted cell.
 
-The slowest runs of that sign-off were the 160-cycle `dc` runs with Gear integration and
-reltol 1e-4: 1954 to 2051 s of CPU each, against a budget of 12 minutes, and the step runs took
-126 to 330 s each. The 160-cycle `startup` runs with the shunt took 1784 to 1814 s in the runs
-after the sign-off. The whole sign-off took about 334 CPU minutes (82 minutes on 8 cores, with
-design runs sharing the machine for part of it), against the specification's 150 CPU minutes.
+The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
+integration and reltol 1e-4: 1620 to 1726 s of CPU each, against a budget of 12 minutes. The
+step runs took 114 to 239 s each. The whole sign-off took about 324 CPU minutes (66 minutes on
+8 cores), against the specification's 150 CPU minutes.
 
 ## Verification
 
