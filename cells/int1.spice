@@ -62,8 +62,8 @@ XM57 TN P1B VCMI VDD sg13_lv_pmos w=4u l=0.13u
 * transfer in p2
 XM7 TP P2 AP VSS sg13_lv_nmos w=4u l=0.13u ; part of the 2.2 kOhm transfer path
 XM8 TN P2 AN VSS sg13_lv_nmos w=4u l=0.13u
-XM58 TP P2B AP VDD sg13_lv_pmos w=8u l=0.13u ; the inputs rise with the output reset to 0.65 V at ss_cold, where the NMOS is off
-XM59 TN P2B AN VDD sg13_lv_pmos w=8u l=0.13u
+XM58 TP P2B AP VDD sg13_lv_pmos w=32u l=0.13u ng=4 ; the inputs sit near 0.6 V at ss_cold, where the NMOS is off and an 8u PMOS left 1 % of the step unsettled
+XM59 TN P2B AN VDD sg13_lv_pmos w=32u l=0.13u ng=4
 
 * reference selection from the decision
 X1 DTB D T1 VDD VSS sg13g2_nand2_1

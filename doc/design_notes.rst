@@ -289,6 +289,31 @@ Start-up walk at tt and ff_hot
    24 mV, which the start-up measurement took for a node that never settles, so it is now logged
    with its spread and no longer judged. Only the X nodes make the row.
 
+Transfer switch at ss_cold
+   After the clamp change above, ``int1_step`` at ss_cold read 0.68 to 1.14 % settling and 84
+   to 103 mV of drop (five samples, schematic), against 0.37 to 0.71 % before. In a rerun of
+   sample 1 with the inputs saved, the inputs sat 20 to 25 mV lower through the stretched
+   landing than with the old clamp (0.607 against 0.631 V 10 ns into the enable), and the
+   differential charge still crossing the transfer switches 7 ns before the normal end of the
+   enable was 0.84 mV against 0.44 mV. At about 0.6 V and ss_cold the NMOS of each transfer
+   switch is off, so the 8u PMOS (gate at 0 V, body at VDD) carries the charge, and its
+   resistance rises steeply as the inputs fall. The old clamp had released the inputs above
+   their settled level, and the step bench reads its landings within 20 cycles of the hold,
+   before that excess has decayed, so the old figures were taken on inputs that the loop does
+   not keep: the 160-cycle ``startup`` run at ss_cold reads the settled input common mode at
+   0.60 V at mid-enable, below both.
+
+   The transfer PMOS (XM58, XM59) is now 32u in four fingers. An operating-point reading of one
+   switch at ss and 0 C (no mismatch) gives 3.7 kOhm at 0.55 V and 1.4 kOhm at 0.6 V, against
+   9.3 and 5.4 kOhm with the 8u PMOS. Design runs of sample 1 at ss_cold with the PMOS at 16u,
+   24u, 32u and 48u read 0.32, 0.21, 0.15 and 0.12 % settling and 67.5, 57.9, 54.4 and 53.2 mV
+   of drop, and with 24u and the NMOS doubled 0.17 % and 56.3 mV, so beyond 32u the switch is
+   no longer the main term. With 32u the five ss_cold samples read 0.099 to 0.22 % and 54.4 to
+   70.9 mV, with start transients of 8.5 to 12.1 mV instead of 43 to 48 mV. The larger gate
+   adds about 70 fF to P2B, which is under the 200 fF that the ``clkgen`` bench loads it with,
+   and e1 still ends 2.5 ns after P2 falls at ss_cold (2.6 ns before). The ff_hot run of sample 2
+   stopped with ``timestep too small`` at 6.66 us in one design run with this change.
+
 Start transient at ss_cold (open)
    At ss_cold the start transient reads 13 to 18 mV on small states and 59 to 67 mV on the
    landings on +-52 mV, where both outputs fall together in the first 10 ns instead of one.
@@ -501,8 +526,9 @@ Switch resistance at ss_cold (R6, open)
    transfer path, read as two transfer-side switches and one DAC switch, reads 19.2 kOhm at
    ss_cold and X1 and 2.5 kOhm at tt against 2.2 kOhm. ``int1_step`` still meets the gain row at
    ss_cold, because the charge has the whole phase to move, but its settling at ss_cold is not
-   met, and the switches are the first suspects there. Wider switches add charge injection, so
-   they are left for the next cut with the servo.
+   met, and the switches are the first suspects there. The transfer PMOS has since been widened
+   from 8u to 32u (see "Transfer switch at ss_cold"), and the path sweep has not been rerun with
+   it. The input switches are unchanged.
 
 Schematics
 ----------

@@ -228,5 +228,6 @@ that covers it. Findings that later work covers are tied to a row of ``signoff/p
      - Found in the working circuit: judged over 160 cycles, start-up read 52 cycles at tt and 44
        at ff_hot.
      - serious
-     - Wider input clamp, servo search after the second enable.
-     - ``startup`` row on a 160-cycle run.
+     - Wider input clamp, servo search after the second enable, transfer PMOS widened from 8u
+       to 32u for the lower input level at ss_cold.
+     - ``startup`` row on a 160-cycle run, ``int1_settling`` at ss_cold.
