@@ -311,8 +311,18 @@ Transfer switch at ss_cold
    no longer the main term. With 32u the five ss_cold samples read 0.099 to 0.22 % and 54.4 to
    70.9 mV, with start transients of 8.5 to 12.1 mV instead of 43 to 48 mV. The larger gate
    adds about 70 fF to P2B, which is under the 200 fF that the ``clkgen`` bench loads it with,
-   and e1 still ends 2.5 ns after P2 falls at ss_cold (2.6 ns before). The ff_hot run of sample 2
-   stopped with ``timestep too small`` at 6.66 us in one design run with this change.
+   and e1 still ends 2.5 ns after P2 falls at ss_cold (2.6 ns before). At tt and ff_hot the
+   finished runs still meet both limits (0.015 to 0.082 % and 35.9 to 47.8 mV). The ff_hot run
+   of sample 2 now stops with ``timestep too small`` at 6.66 us, at the same instant in two
+   runs, and the tt run of sample 1, which stopped before, finishes. The extracted first
+   integrator at ss_cold (no mismatch) reads 0.48 % settling, 75.8 mV and a gain error of
+   0.11 %, against 1.02 %, 97.3 mV and 0.50 % with the 8u PMOS.
+
+   In the clean-clone sign-off that followed, the planted DAC-reference fault of
+   ``signoff/int1.toml`` was not judged: its faulted ``int1_step`` run at ss_cold stopped with
+   ``timestep too small`` at 7.96 us, so no row went from pass to fail and that configuration
+   reads SIGNOFF FAIL. The stop is numerical, in a circuit the fault changes, and the step
+   deck's solver settings have not yet been made robust against it.
 
 Start transient at ss_cold (open)
    At ss_cold the start transient reads 13 to 18 mV on small states and 59 to 67 mV on the

@@ -39,33 +39,35 @@ the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.018 to 0.058 % (4 runs) | 0.68 to 1.14 % | 0.018 to 0.083 % | open |
-| int1_gain_error (ss_cold) | 2.5 % | | 0.47 to 0.81 % | | met on the schematic |
-| int1_cm_drop | 60 mV | 33.4 to 43.8 mV (4 runs) | 84 to 103 mV | 33.1 to 50.1 mV | open |
-| int1_overshoot | 5 % | 0.019 to 0.15 % (4 runs) | 0 to 0.028 % | 0.46 to 0.77 % | open (one run stopped) |
+| int1_settling | 0.1 % | 0.015 to 0.058 % | 0.099 to 0.22 % | 0.022 to 0.082 % (4 runs) | open |
+| int1_gain_error (ss_cold) | 2.5 % | | 0.14 to 0.26 % | | met on the schematic |
+| int1_cm_drop | 60 mV | 38.6 to 41.0 mV | 54.4 to 70.9 mV | 35.9 to 47.8 mV (4 runs) | open |
+| int1_overshoot | 5 % | 0.015 to 0.066 % | 0 to 0.027 % | 0.57 to 0.77 % (4 runs) | open (one run stopped) |
 | int2_overshoot | 5 % | 0 % | 0 % | 0.006 % | met |
 | startup (160 cycles) | 8 cycles | 5 | 5 | 5 | met |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
 | dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.096 % (-0.5) | 0.14 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.24 % (-0.5) | met on the schematic |
 | power (tt) | 60 uW | 43.5 uW | 37.5 to 37.6 uW | 52.1 to 52.3 uW | met |
 
-One of the fifteen step runs (tt sample 1) stopped with `timestep too small` at 7.3 us, and the
-rows on it count as open. At ss_cold the servo leaves ISS at 1.9 to 2.7 uA and the start
-transient of the landings reads 43 to 48 mV, which puts the drop and the settling over their
-limits. At tt and ff_hot every finished run meets the settling and drop limits.
+One of the fifteen step runs (ff_hot sample 2) stopped with `timestep too small` at 6.66 us,
+and the rows on it count as open. At ss_cold the inputs sit near 0.6 V, where the transfer
+switch's NMOS is off and its 32u PMOS carries the charge; the settling misses its limit on four
+of five samples and the drop on three, with the servo leaving ISS at 1.9 to 2.6 uA and start
+transients of 8.5 to 12.1 mV. At tt and ff_hot every finished run meets the settling and drop
+limits.
 
 The `startup` deck carries a 0.1 fF shunt on every node, as the step decks do, because without
 it the 160-cycle runs at tt and ss_cold stopped with `timestep too small` at 11.7 and 24.4 us.
 
 The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
-`signoff/int1.toml`. Its extracted cell gives a gain error of 0.50 % at ss_cold in the same
-sign-off, with 1.02 % settling and a 97.3 mV drop. Design runs on it before the present servo
+`signoff/int1.toml`. Its extracted cell gives a gain error of 0.11 % at ss_cold in the same
+sign-off (no mismatch), with 0.48 % settling and a 75.8 mV drop. Design runs on it before the present servo
 and input clamp read 0.27 % settling and a 67 mV drop at tt, because the array's wiring loads
 the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and 78 fF, so its
 layout key is not yet in the modulator's configuration. On the extracted first integrator,
 int1_settling and int1_cm_drop fail at tt, ss_cold and ff_hot. That was found before the
-present servo and input clamp, and since then only the ss_cold run above has been made on the
-extracted cell.
+present servo, input clamp and transfer switch, and since then only the ss_cold run above has
+been made on the extracted cell.
 
 The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
 integration and reltol 1e-4: 1620 to 1726 s of CPU each, against a budget of 12 minutes. The
@@ -83,7 +85,9 @@ its gain row on the extracted cell. The rows that the specification sets on the 
 integrator stay open in `signoff/pending` until its layout key is in `signoff/modulator.toml`.
 Two planted faults in `signoff/int1.toml` check the checks: a checkerboard of CI1 written with
 a product instead of a sum, which LVS must refuse, and an N-side DAC plate wired to the wrong
-reference, which the gain row must catch. The Python model, its agreement with the transistors
+reference, which the gain row must catch. In the last sign-off the faulted run of the second
+stopped with `timestep too small` at 7.96 us, so that fault was not judged and
+`signoff/int1.toml` read SIGNOFF FAIL. The Python model, its agreement with the transistors
 and the sinc3 decimator are later work.
 
 | Bench | Rows | What it runs |
