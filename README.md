@@ -34,7 +34,7 @@ the input and both integrator outputs onto a StrongARM comparator.
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone, on the
-schematic. The step-bench rows carry five mismatch samples at each corner, and each cell gives
+schematic (the step and start-up figures from `signoff sim` runs of the same decks and netlist). The step-bench rows carry five mismatch samples at each corner, and each cell gives
 the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
@@ -46,8 +46,8 @@ the range over them.
 | int2_overshoot | 5 % | 0 % | 0 % | 0.006 % | met |
 | startup (160 cycles) | 8 cycles | 5 | 5 | 5 | met |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
-| dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.096 % (-0.5) | 0.14 % (+0.25), 0.048 % (-0.5) | 0.14 % (+0.25), 0.24 % (-0.5) | met on the schematic |
-| power (tt) | 60 uW | 43.5 uW | 37.5 to 37.6 uW | 52.1 to 52.3 uW | met |
+| dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.096 % (-0.5) | 0.048 % (+0.25), 0 % (-0.5) | 0.19 % (+0.25), 0.48 % (-0.5) | met on the schematic |
+| power (tt) | 60 uW | 43.5 uW | 37.4 to 37.5 uW | 52.1 to 52.3 uW | met |
 
 One of the fifteen step runs (ff_hot sample 2) stopped with `timestep too small` at 6.66 us,
 and the rows on it count as open. At ss_cold the inputs sit near 0.6 V, where the transfer
@@ -70,7 +70,7 @@ present servo, input clamp and transfer switch, and since then only the ss_cold 
 been made on the extracted cell.
 
 The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
-integration and reltol 1e-4: 1620 to 1726 s of CPU each, against a budget of 12 minutes. The
+integration and reltol 1e-4: 1620 to 1726 s of CPU each (the six `dc` runs of the latest sign-off, made on a loaded machine, took 2305 to 2406 s), against a budget of 12 minutes. The
 step runs took 114 to 239 s each. The whole sign-off took about 324 CPU minutes (66 minutes on
 8 cores), against the specification's 150 CPU minutes.
 
