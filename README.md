@@ -34,7 +34,7 @@ the input and both integrator outputs onto a StrongARM comparator.
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone, on the
-schematic (the step and start-up figures from `signoff sim` runs of the same decks and netlist). The step-bench rows carry five mismatch samples at each corner, and each cell gives
+schematic (the start-up figures from `signoff sim` runs of the same deck and netlist). The step-bench rows carry five mismatch samples at each corner, and each cell gives
 the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
