@@ -34,8 +34,8 @@ the input and both integrator outputs onto a StrongARM comparator.
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone, on the
-schematic (the start-up figures from `signoff sim` runs of the same deck and netlist). The step-bench rows carry five mismatch samples at each corner, and each cell gives
-the range over them.
+schematic (the start-up figures from `signoff sim` runs of the same deck and netlist). The step-
+bench rows carry five mismatch samples at each corner, and each cell gives the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -59,20 +59,21 @@ limits.
 The `startup` deck carries a 0.1 fF shunt on every node, as the step decks do, because without
 it the 160-cycle runs at tt and ss_cold stopped with `timestep too small` at 11.7 and 24.4 us.
 
-The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in
-`signoff/int1.toml`. Its extracted cell gives a gain error of 0.11 % at ss_cold in the same
-sign-off (no mismatch), with 0.48 % settling and a 75.8 mV drop. Design runs on it before the present servo
-and input clamp read 0.27 % settling and a 67 mV drop at tt, because the array's wiring loads
-the inputs and outputs with 390 to 440 fF and the two sides differ by 33 and 78 fF, so its
-layout key is not yet in the modulator's configuration. On the extracted first integrator,
-int1_settling and int1_cm_drop fail at tt, ss_cold and ff_hot. That was found before the
-present servo, input clamp and transfer switch, and since then only the ss_cold run above has
-been made on the extracted cell.
+The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in `signoff/int1.toml`.
+Its extracted cell gives a gain error of 0.11 % at ss_cold in the same sign-off (no mismatch),
+with 0.48 % settling and a 75.8 mV drop. Design runs on it before the present servo and input
+clamp read 0.27 % settling and a 67 mV drop at tt, because the array's wiring loads the inputs
+and outputs with 390 to 440 fF and the two sides differ by 33 and 78 fF, so its layout key is
+not yet in the modulator's configuration. On the extracted first integrator, int1_settling and
+int1_cm_drop fail at tt, ss_cold and ff_hot. That was found before the present servo, input
+clamp and transfer switch, and since then only the ss_cold run above has been made on the
+extracted cell.
 
 The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
-integration and reltol 1e-4: 1620 to 1726 s of CPU each (the six `dc` runs of the latest sign-off, made on a loaded machine, took 2305 to 2406 s), against a budget of 12 minutes. The
-step runs took 114 to 239 s each. The whole sign-off took about 324 CPU minutes (66 minutes on
-8 cores), against the specification's 150 CPU minutes.
+integration and reltol 1e-4: 1620 to 1726 s of CPU each (the six `dc` runs of the latest sign-
+off, made on a loaded machine, took 2305 to 2406 s), against a budget of 12 minutes. The step
+runs took 114 to 239 s each. The whole sign-off took about 324 CPU minutes (66 minutes on 8
+cores), against the specification's 150 CPU minutes.
 
 ## Verification
 
