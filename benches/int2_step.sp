@@ -42,10 +42,10 @@ XSUM INP INN X1P X1N X2P X2N SUMP SUMN VREFP P1 P1B P1D P1DB T1 T1B R1A R1AB VDD
 XCMP SUMP SUMN R1A DQ DQB DOUT VDD VSS comparator
 cdout DOUT 0 100f
 
-* Use Gear integration and give every node 0.1 fF. Damped trapezoidal integration stopped two
-* of fifteen sign-off runs near the end of the hold, and on a run where both finished the two
-* methods agreed within a tenth of each limit.
-.options rshunt=1e9 method=gear cshunt=1e-16
+* Gear integration with reltol 1e-4, as in the dc and startup decks, and 0.1 fF on every node.
+* With the default reltol, three sign-off runs stopped with 'timestep too small' on edges of
+* the clock generator's outputs, and a higher iteration limit left the two saved stops in place.
+.options rshunt=1e9 method=gear reltol=1e-4 cshunt=1e-16
 
 .control
 set num_threads=1

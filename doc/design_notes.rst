@@ -792,6 +792,64 @@ Tolerance check of the step deck
    The same check failed with a 1 fF shunt, whose gain moved from 0.727 to 0.781 when reltol
    was cut to 1e-4, so that setting was dropped.
 
+Step decks at reltol 1e-4
+   In the clean-clone sign-off after the transfer-switch change, three step runs stopped with
+   ``timestep too small``, each at the same instant on every repeat: ``int1_step`` at ff_hot
+   sample 2 (6.66 us), ``int2_step`` at ff_hot (8.16 us), and the faulted ``int1_step`` run of
+   the DAC-reference fault on the extracted first integrator at ss_cold (7.96 us). The last left
+   that fault unjudged, so ``signoff/int1.toml`` failed. The two ``int1_step`` stops were saved
+   node by node. At ff_hot the last accepted step was 0.5 ns wide, the largest the deck allows,
+   and carried R1A from 1.27 to 0.89 V as the r1a timer's sense inverter switched; the sum nodes
+   fell 62 mV in it. At ss_cold the stop came in an 83 ps step during the rise of P2, as RST1B
+   fell. Copies of the decks were run to 0.1 to 0.15 us past each stop:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to Gear, default reltol, 0.1 fF shunt
+        - ``int1_step`` ff_hot sample 2
+        - faulted ``int1_step`` ss_cold
+        - ``int2_step`` ff_hot
+      * - itl4 20, 40 or 100
+        - stopped, same instant
+        - stopped, same instant
+        - not run
+      * - KLU with pivrel 1e-2
+        - stopped, same instant
+        - finished
+        - not run
+      * - 1 fF shunt
+        - finished
+        - finished
+        - finished
+      * - trtol 1
+        - finished
+        - finished
+        - finished
+      * - 0.25 ns largest step
+        - finished
+        - finished
+        - finished
+      * - reltol 1e-4
+        - finished
+        - finished
+        - finished
+
+   A stop that no iteration limit moves is not a slow Newton iteration but a step from which
+   none converges. The 1 fF shunt had failed the tolerance check above, and trtol 1 and the
+   smaller step have no record over 160 cycles. Both step decks now use Gear with reltol 1e-4,
+   the setting of the ``dc`` and ``startup`` decks, whose 160-cycle runs have finished in every
+   sign-off since the shunt went into ``startup``. In design runs with it (``signoff sim``, one
+   thread a run, eight runs at a time), all fifteen ``int1_step`` runs, the three
+   ``int2_step`` runs, the extracted ``int1_step`` run at ss_cold and the faulted run finished.
+   The figures moved by less than a hundredth of each limit: at ss_cold 0.098 to 0.212 %
+   settling and 53.7 to 70.3 mV of drop (0.099 to 0.22 % and 54.4 to 70.9 mV before), at
+   ff_hot 0.017 to 0.082 % and 34.7 to 47.5 mV over all five samples, and on the extracted cell
+   0.48 %, 75.9 mV and a gain error of 0.11 %. The faulted run read a gain error of 60 %, so the
+   gain row catches that fault again. Each step run took 500 to 615 s of CPU (700 and 800 s on
+   the extracted cell), against 220 to 400 s in the last clean-clone sign-off, which adds about
+   95 CPU minutes to the sign-off.
+
 Release spike in the drop
    The drop was first taken from the common mode at the instant e1 crossed mid-rail. The
    release of the reset switches puts a spike of 5 to 12 mV on both outputs, under 1 ns wide,
