@@ -321,8 +321,9 @@ Transfer switch at ss_cold
    In the clean-clone sign-off that followed, the planted DAC-reference fault of
    ``signoff/int1.toml`` was not judged: its faulted ``int1_step`` run at ss_cold stopped with
    ``timestep too small`` at 7.96 us, so no row went from pass to fail and that configuration
-   reads SIGNOFF FAIL. The stop is numerical, in a circuit the fault changes, and the step
-   deck's solver settings have not yet been made robust against it.
+   read SIGNOFF FAIL. The stop was numerical, in a circuit the fault changes; the step decks now
+   run at reltol 1e-4 (see "Step decks at reltol 1e-4" under Benches), and the faulted run
+   finishes.
 
 Start transient at ss_cold (open)
    At ss_cold the start transient reads 13 to 18 mV on small states and 59 to 67 mV on the

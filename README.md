@@ -39,29 +39,29 @@ bench rows carry five mismatch samples at each corner, and each cell gives the r
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| int1_settling | 0.1 % | 0.015 to 0.058 % | 0.099 to 0.22 % | 0.022 to 0.082 % (4 runs) | open |
-| int1_gain_error (ss_cold) | 2.5 % | | 0.14 to 0.26 % | | met on the schematic |
-| int1_cm_drop | 60 mV | 38.6 to 41.0 mV | 54.4 to 70.9 mV | 35.9 to 47.8 mV (4 runs) | open |
-| int1_overshoot | 5 % | 0.015 to 0.066 % | 0 to 0.027 % | 0.57 to 0.77 % (4 runs) | open (one run stopped) |
-| int2_overshoot | 5 % | 0 % | 0 % | 0.006 % | met |
+| int1_settling | 0.1 % | 0.015 to 0.059 % | 0.098 to 0.21 % | 0.017 to 0.082 % | open |
+| int1_gain_error (ss_cold) | 2.5 % | | 0.13 to 0.26 % | | met on the schematic |
+| int1_cm_drop | 60 mV | 38.4 to 40.7 mV | 53.7 to 70.3 mV | 34.7 to 47.5 mV | open |
+| int1_overshoot | 5 % | 0.015 to 0.067 % | 0 to 0.027 % | 0.57 to 0.77 % | met on the schematic |
+| int2_overshoot | 5 % | 0 % | 0 % | under 0.001 % | met |
 | startup (160 cycles) | 8 cycles | 5 | 5 | 5 | met |
 | noise (70 C, estimate) | 25 uV | 18.2 uV | 18.2 uV | 18.3 uV | met |
 | dc_error_tt, dc_error | 2 % | 0.048 % (+0.25), 0.096 % (-0.5) | 0.048 % (+0.25), 0 % (-0.5) | 0.19 % (+0.25), 0.48 % (-0.5) | met on the schematic |
 | power (tt) | 60 uW | 43.5 uW | 37.4 to 37.5 uW | 52.1 to 52.3 uW | met |
 
-One of the fifteen step runs (ff_hot sample 2) stopped with `timestep too small` at 6.66 us,
-and the rows on it count as open. At ss_cold the inputs sit near 0.6 V, where the transfer
-switch's NMOS is off and its 32u PMOS carries the charge; the settling misses its limit on four
-of five samples and the drop on three, with the servo leaving ISS at 1.9 to 2.6 uA and start
-transients of 8.5 to 12.1 mV. At tt and ff_hot every finished run meets the settling and drop
-limits.
+The step decks run Gear integration with reltol 1e-4, as the `dc` and `startup` decks do;
+under the default reltol three step runs of the previous sign-off stopped with `timestep too
+small`. At ss_cold the inputs sit near 0.6 V, where the transfer switch's NMOS is off and its
+32u PMOS carries the charge; the settling misses its limit on four of five samples and the drop
+on three, with the servo leaving ISS at 1.9 to 2.6 uA. At tt and ff_hot every run meets the
+settling and drop limits.
 
 The `startup` deck carries a 0.1 fF shunt on every node, as the step decks do, because without
 it the 160-cycle runs at tt and ss_cold stopped with `timestep too small` at 11.7 and 24.4 us.
 
 The first integrator is drawn (`layout/int1.py`) and passes DRC and LVS in `signoff/int1.toml`.
 Its extracted cell gives a gain error of 0.11 % at ss_cold in the same sign-off (no mismatch),
-with 0.48 % settling and a 75.8 mV drop. Design runs on it before the present servo and input
+with 0.48 % settling and a 75.9 mV drop. Design runs on it before the present servo and input
 clamp read 0.27 % settling and a 67 mV drop at tt, because the array's wiring loads the inputs
 and outputs with 390 to 440 fF and the two sides differ by 33 and 78 fF, so its layout key is
 not yet in the modulator's configuration. On the extracted first integrator, int1_settling and
@@ -70,10 +70,9 @@ clamp and transfer switch, and since then only the ss_cold run above has been ma
 extracted cell.
 
 The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
-integration and reltol 1e-4: 1620 to 1726 s of CPU each (the six `dc` runs of the latest sign-
-off, made on a loaded machine, took 2305 to 2406 s), against a budget of 12 minutes. The step
-runs took 114 to 239 s each. The whole sign-off took about 324 CPU minutes (66 minutes on 8
-cores), against the specification's 150 CPU minutes.
+integration and reltol 1e-4: 1978 to 2085 s of CPU each, against a budget of 12 minutes. The
+step runs, on the same setting, took 358 to 486 s each. The whole sign-off took about 458 CPU
+minutes (97 minutes on 8 cores), against the specification's 150 CPU minutes.
 
 ## Verification
 
@@ -86,10 +85,8 @@ its gain row on the extracted cell. The rows that the specification sets on the 
 integrator stay open in `signoff/pending` until its layout key is in `signoff/modulator.toml`.
 Two planted faults in `signoff/int1.toml` check the checks: a checkerboard of CI1 written with
 a product instead of a sum, which LVS must refuse, and an N-side DAC plate wired to the wrong
-reference, which the gain row must catch. In the last sign-off the faulted run of the second
-stopped with `timestep too small` at 7.96 us, so that fault was not judged and
-`signoff/int1.toml` read SIGNOFF FAIL. The Python model, its agreement with the transistors
-and the sinc3 decimator are later work.
+reference, which the gain row must catch (the faulted run reads a gain error of 60 %). The
+Python model, its agreement with the transistors and the sinc3 decimator are later work.
 
 | Bench | Rows | What it runs |
 |---|---|---|
