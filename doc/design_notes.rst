@@ -851,6 +851,11 @@ Step decks at reltol 1e-4
    the extracted cell), against 220 to 400 s in the last clean-clone sign-off, which adds about
    95 CPU minutes to the sign-off.
 
+   In the clean-clone sign-off that followed, every run of both configurations finished, with
+   the same step figures, and the planted DAC-reference fault failed the gain row again. The
+   step runs took 358 to 486 s of CPU each, and the whole sign-off about 458 CPU minutes (97
+   minutes on 8 cores).
+
 Release spike in the drop
    The drop was first taken from the common mode at the instant e1 crossed mid-rail. The
    release of the reset switches puts a spike of 5 to 12 mV on both outputs, under 1 ns wide,

@@ -34,13 +34,13 @@ the input and both integrator outputs onto a StrongARM comparator.
 ## Results
 
 All figures come from one `signoff run` of `signoff/modulator.toml` on a clean clone, on the
-schematic (the start-up figures from `signoff sim` runs of the same deck and netlist). The step-
-bench rows carry five mismatch samples at each corner, and each cell gives the range over them.
+schematic. The step-bench rows carry five mismatch samples at each corner, and each cell gives
+the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | int1_settling | 0.1 % | 0.015 to 0.059 % | 0.098 to 0.21 % | 0.017 to 0.082 % | open |
-| int1_gain_error (ss_cold) | 2.5 % | | 0.13 to 0.26 % | | met on the schematic |
+| int1_gain_error (ss_cold) | 2.5 % | | 0.14 to 0.26 % | | met on the schematic |
 | int1_cm_drop | 60 mV | 38.4 to 40.7 mV | 53.7 to 70.3 mV | 34.7 to 47.5 mV | open |
 | int1_overshoot | 5 % | 0.015 to 0.067 % | 0 to 0.027 % | 0.57 to 0.77 % | met on the schematic |
 | int2_overshoot | 5 % | 0 % | 0 % | under 0.001 % | met |
