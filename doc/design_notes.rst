@@ -854,7 +854,9 @@ Step decks at reltol 1e-4
    In the clean-clone sign-off that followed, every run of both configurations finished, with
    the same step figures, and the planted DAC-reference fault failed the gain row again. The
    step runs took 358 to 486 s of CPU each, and the whole sign-off about 458 CPU minutes (97
-   minutes on 8 cores).
+   minutes on 8 cores). A second clean-clone run, with the stale pending rows of the two stretch
+   rows removed, gave the same figures in 496 CPU minutes (407 to 567 s a step run) and ended
+   with both configurations open on pending items only.
 
 Release spike in the drop
    The drop was first taken from the common mode at the instant e1 crossed mid-rail. The

@@ -70,9 +70,10 @@ clamp and transfer switch, and since then only the ss_cold run above has been ma
 extracted cell.
 
 The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
-integration and reltol 1e-4: 1978 to 2085 s of CPU each, against a budget of 12 minutes. The
-step runs, on the same setting, took 358 to 486 s each. The whole sign-off took about 458 CPU
-minutes (97 minutes on 8 cores), against the specification's 150 CPU minutes.
+integration and reltol 1e-4: 1891 to 2437 s of CPU each, against a budget of 12 minutes. The
+step runs, on the same setting, took 407 to 567 s each. The whole sign-off took about 496 CPU
+minutes (97 minutes on 8 cores; 458 CPU minutes in the clean-clone run before it, with the same
+figures), against the specification's 150 CPU minutes.
 
 ## Verification
 
