@@ -843,7 +843,7 @@ Step decks at reltol 1e-4
    sign-off since the shunt went into ``startup``. In design runs with it (``signoff sim``, one
    thread a run, eight runs at a time), all fifteen ``int1_step`` runs, the three
    ``int2_step`` runs, the extracted ``int1_step`` run at ss_cold and the faulted run finished.
-   The figures moved by less than a hundredth of each limit: at ss_cold 0.098 to 0.212 %
+   The figures moved by less than a tenth of each limit: at ss_cold 0.098 to 0.212 %
    settling and 53.7 to 70.3 mV of drop (0.099 to 0.22 % and 54.4 to 70.9 mV before), at
    ff_hot 0.017 to 0.082 % and 34.7 to 47.5 mV over all five samples, and on the extracted cell
    0.48 %, 75.9 mV and a gain error of 0.11 %. The faulted run read a gain error of 60 %, so the
@@ -857,6 +857,11 @@ Step decks at reltol 1e-4
    minutes on 8 cores). A second clean-clone run, with the stale pending rows of the two stretch
    rows removed, gave the same figures in 496 CPU minutes (407 to 567 s a step run) and ended
    with both configurations open on pending items only.
+
+   The change is a solver setting and does not remove the cause. The stops fall on edges made by
+   the clock generator's RC timers, whose slow ramps into small sense inverters sat under every
+   earlier stop saved node by node, and earlier changes of setting moved stops rather than
+   removing them. Those timers stay until the clock generator's rework.
 
 Release spike in the drop
    The drop was first taken from the common mode at the instant e1 crossed mid-rail. The
