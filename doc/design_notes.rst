@@ -602,6 +602,17 @@ Timing of the ``dc`` deck on the extracted cell (T4)
    every bench that holds the first integrator would grow by about a quarter to a third, and
    the whole sign-off, already over its 150 CPU minutes, would leave CI's limit on two cores.
 
+Start-up on the extracted cell at ff_hot
+   With the extracted ``int1`` in place of its schematic, the ``startup`` deck at ff_hot misses
+   the start-up row, on the present servo, input clamp and transfer switch. Neither sign-off
+   configuration makes this run and no run of the project's own has made it, so no cycle count
+   or waveform is recorded here and the cause has not been found in the waveforms. In the run
+   that showed the miss, the first integrator's inputs were released below the level they
+   settle to and rose for more than a hundred cycles, the drop over each enable grew with
+   them, and the second integrator's input common mode, which its sampling capacitors do not
+   restore, fell with them. Not yet fixed: the layout key of ``int1`` stays out of
+   ``signoff/modulator.toml`` and the miss stays open under ``int1_layout``.
+
 Benches
 -------
 

@@ -68,9 +68,8 @@ not yet in the modulator's configuration. On the extracted first integrator, int
 int1_cm_drop fail at tt, ss_cold and ff_hot, and the start-up row fails at ff_hot. The settling
 and drop misses at tt and ff_hot were found before the present servo, input clamp and transfer
 switch, and since then the ss_cold run above is the only run of those two rows on the extracted
-cell. The start-up miss is on the present servo, input clamp and transfer switch; it comes from
-the `startup` deck at ff_hot with the extracted cell in place of its schematic, a run that
-neither sign-off configuration makes.
+cell. The start-up miss is on the present servo, input clamp and transfer switch (design notes,
+"Start-up on the extracted cell at ff_hot").
 
 The slowest runs of that sign-off were the 160-cycle `dc` and `startup` runs with Gear
 integration and reltol 1e-4: 1891 to 2437 s of CPU each, against a budget of 12 minutes. The
